@@ -1,0 +1,61 @@
+bridge effective switched capacitance
+.options num_threads=1 method=gear reltol=1e-4
+
+* R*C OF THE INSTANCES, FROM AN OPERATING POINT
+.param tper=500n
+.param tgap=15n
+.param tedge=3n
+
+* DUT
+XDUT avdd 0 en ph1 ph1b ph2 ph2b va vb bridge
+VDD avdd 0 {vdd}
+REN en_src en 1k
+VEN en_src 0 {vdd}
+
+* PHASE DRIVERS
+* 2 kOhm outputs with 3 ns edges stand in for the clock_gen drivers
+VP1 p1s 0 pulse({vdd} 0 0 {tedge} {tedge} {tper/2-tedge} {tper})
+VP1B p1bs 0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+VP2 p2s 0 pulse(0 {vdd} {tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
+VP2B p2bs 0 pulse({vdd} 0 {tgap} {tedge} {tedge} {tper/2-2*tgap-tedge} {tper})
+RP1 p1s ph1 2k
+RP1B p1bs ph1b 2k
+RP2 p2s ph2 2k
+RP2B p2bs ph2b 2k
+
+.ic v(va)={vdd/2} v(vb)={vdd/2}
+
+.control
+op
+let rdc = @n.xdut.xr.nr1[r_dc]
+let cap = @c.xdut.xc.c1[capacitance]
+let rc = rdc*cap
+set rdcv = "$&rdc"
+set capv = "$&cap"
+set rcv = "$&rc"
+alterparam tper = $&rc
+reset
+tran 1n 140u 80u
+let rdc = $rdcv
+let cap = $capv
+let rc = $rcv
+let ncyc = floor(60u/rc)
+let tstop = 80u + ncyc*rc
+let vdr = v(xdut.topr)-v(va)
+meas tran vdrop avg vdr from=80u to=$&tstop
+meas tran vaavg avg v(va) from=80u to=$&tstop
+meas tran vbavg avg v(vb) from=80u to=$&tstop
+let ir = vdrop/rdc
+let ceff = ir*rc/vaavg
+let rc_ns = rc*1e9
+let ceff_ff = ceff*1e15
+let c_ff = cap*1e15
+let ceff_error_pct = (ceff/cap - 1)*100
+let va_minus_vb_mv = (vaavg - vbavg)*1e3
+echo "rc_ns = $&rc_ns"
+echo "c_ff = $&c_ff"
+echo "ceff_ff = $&ceff_ff"
+echo "ceff_error_pct = $&ceff_error_pct"
+echo "va_minus_vb_mv = $&va_minus_vb_mv"
+.endc
+.end

@@ -1,0 +1,51 @@
+.subckt bias AVDD AVSS EN VBP VBN VSTART READY
+
+* ENABLE
+XMENP ENB EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMENN ENB EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+
+* BETA MULTIPLIER
+* unit devices w=1u l=4u set the 100 nA reference that consumers copy
+XMP1 VBP VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
+XMP2 VBN VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
+XMN1 VBN VBN AVSS AVSS sg13_hv_nmos w=1u l=4u
+* eight separate units against one, ln(8) sets the PTAT drop on RS
+XMN2A VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XMN2B VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XMN2C VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XMN2D VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XMN2E VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XMN2F VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XMN2G VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XMN2H VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+XRS SRC AVSS AVSS rppd w=0.5u l=1650u
+
+* POWER-DOWN
+XMPDP VBP EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMPDN VBN ENB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+
+* START-UP
+* KICK is precharged high while EN is low and coupled to AVDD for a supply
+* ramp with EN tied high; it pulls VBP toward VBN until VBN conducts, then
+* XMSK discharges it, so the start-up draws no current once running
+XMKP KICK EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XCK AVDD KICK AVDD AVDD sg13_hv_pmos w=4u l=4u
+XMSK KICK VBN AVSS AVSS sg13_hv_nmos w=1u l=4u
+XMS VBP KICK SU AVSS sg13_hv_nmos w=0.3u l=2u
+XMSE SU EN VBN AVSS sg13_hv_nmos w=0.3u l=0.45u
+
+* READY
+XMRP1 RDY KICK AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMRP2 RDYP ENB RDY AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMRN1 RDYP KICK AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMRN2 RDYP ENB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMRBP READYB RDYP AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMRBN READYB RDYP AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMROP READY READYB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMRON READY READYB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+
+* VSTART REPLICA
+XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
+XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=1u
+XRV VR AVSS AVSS rhigh w=0.5u l=50u
+.ends
