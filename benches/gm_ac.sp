@@ -39,46 +39,57 @@ CLPF out 0 0.6n
 CVCO out 0 50f
 
 .control
-let fgm = 100
+* OPERATING POINTS
+* Index k = 2*j + state, with OUT at 1.1, 0.6 and 1.4 V (j) and CK high, then CKB high.
+* The gain is read at 1 uHz, far below the output pole (near 0.04 Hz), and gm at
+* 100 Hz, where CLPF alone sets the load.
 let cload = 0.6e-9 + 50e-15
-let gstate = vector(2)
-let gmstate = vector(2)
-let vosstate = vector(2)
-let istate = vector(2)
-let vout = vector(2)
+let gain = vector(6)
+let gm = vector(6)
+let offset = vector(6)
+let supply = vector(6)
+let outv = vector(6)
 let k = 0
-foreach s 1 0
-  alter vsel dc = $s
-  op
-  let istate[k] = i(vsup)*1e6
-  let vosstate[k] = (v(inp) - v(inn))*1e3
-  let vout[k] = v(out)
-  ac dec 1 1e-6 1e3
-  let h = v(out)/(v(inp) - v(inn))
-  let gstate[k] = db(h[0])
-  let gmstate[k] = mag(h[8])*2*pi*fgm*cload*1e6
-  let k = k + 1
+foreach vout 1.1 0.6 1.4
+  alter vref dc = $vout
+  foreach state 1 0
+    alter vsel dc = $state
+    op
+    let supply[k] = i(vsup)*1e6
+    let offset[k] = (v(inp) - v(inn))*1e3
+    let outv[k] = v(out)
+    ac dec 1 1e-6 1e3
+    let h = v(out)/(v(inp) - v(inn))
+    let gain[k] = db(h[0])
+    let gm[k] = mag(h[8])*2*pi*100*cload*1e6
+    let k = k + 1
+  end
 end
-let dcg = gstate[0]
-if gstate[1] lt dcg
-  let dcg = gstate[1]
-end
-let gmv = (gmstate[0] + gmstate[1])/2
-let isup = (istate[0] + istate[1])/2
-let gck = gstate[0]
-let gckb = gstate[1]
-let osck = vosstate[0]
-let osckb = vosstate[1]
-let vock = vout[0]
-let vockb = vout[1]
+
+* FIGURES
+let gck = gain[0]
+let gckb = gain[1]
+let dcg = min(gain[0], gain[1])
+let glow = min(gain[2], gain[3])
+let ghigh = min(gain[4], gain[5])
+let gmv = (gm[0] + gm[1])/2
+let isup = (supply[0] + supply[1])/2
+let osck = offset[0]
+let osckb = offset[1]
+let osmean = (offset[0] + offset[1])/2
+let outmin = min(outv[0], outv[1])
+let outmax = max(outv[0], outv[1])
 echo "dc_gain_db = $&dcg"
 echo "gain_ck_db = $&gck"
 echo "gain_ckb_db = $&gckb"
+echo "gain_out_0v6_db = $&glow"
+echo "gain_out_1v4_db = $&ghigh"
 echo "gm_us = $&gmv"
 echo "supply_ua = $&isup"
 echo "offset_ck_mv = $&osck"
 echo "offset_ckb_mv = $&osckb"
-echo "out_ck_v = $&vock"
-echo "out_ckb_v = $&vockb"
+echo "offset_mv = $&osmean"
+echo "out_min_v = $&outmin"
+echo "out_max_v = $&outmax"
 .endc
 .end

@@ -78,6 +78,15 @@ def test_drifting_clock_is_not_locked():
     assert figures["drift_pct"] > 0
 
 
+@pytest.mark.parametrize("imbalance, locked", [(4e-3, 1), (-4e-3, 1), (6e-3, 0), (-6e-3, 0)])
+def test_unbalanced_bridge_is_not_locked(imbalance, locked):
+    time, clock = square([500e-9] * 140)
+    params = {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12, "va_minus_vb": imbalance}
+    figures, _ = fm.lock_figures(time, clock, np.zeros_like(time), params, 64)
+    assert figures["locked"] == locked
+    assert figures["va_minus_vb_mv"] == pytest.approx(imbalance * 1e3)
+
+
 def test_lock_time_of_settling_clock():
     # error halves every 16 periods from 5%; it stays under 0.1% from period 96 on
     periods = [500e-9 * (1 + 0.05 * 0.5 ** (k / 16)) for k in range(400)]

@@ -10,6 +10,7 @@ import numpy as np
 
 LOCK_TOLERANCE = 1e-3      # lock: the period stays within 0.1% of its final value
 CHOPPER_PERIODS = 8        # SC periods in one chopper period
+BALANCE_TOLERANCE = 5e-3   # bridge balanced: mean VA - VB within 5 mV
 
 
 class MeasureError(Exception):
@@ -108,15 +109,21 @@ def lock_figures(time, clock, supply_current, params, window):
     if rc <= 0:
         raise MeasureError("R*C is not positive")
     locked = abs(period / previous - 1) <= LOCK_TOLERANCE
+    imbalance = params.get("va_minus_vb")
+    if imbalance is not None and abs(imbalance) > BALANCE_TOLERANCE:
+        locked = False
     power = -average_over(time, supply_current, edges[-1 - window], edges[-1]) * params["vdd"]
-    return {
+    figures = {
         "period_ns": period * 1e9,
         "rc_ns": rc * 1e9,
         "period_error_pct": (period / rc - 1) * 100,
         "drift_pct": (period / previous - 1) * 100,
         "locked": 1 if locked else 0,
         "analog_power_uw": power * 1e6,
-    }, edges
+    }
+    if imbalance is not None:
+        figures["va_minus_vb_mv"] = imbalance * 1e3
+    return figures, edges
 
 
 def main(argv=None):
