@@ -2,12 +2,12 @@ clock_gen testbench
 
 * TAP period follows f0 of the corner, picked from the supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot)
 .param tper = {vdd < 3.15 ? 769n : (vdd > 3.45 ? 278n : 500n)}
-.param tready = 5u
-.param tdrop = {tready + 76*tper}
+.param tready = 3u
+.param tdrop = {tready + 74*tper}
 .param trestart = {tdrop + 4*tper}
-.param tstop = {trestart + 70*tper}
+.param tstop = {trestart + 67*tper}
 
-.options num_threads=1
+.options num_threads=1 method=gear reltol=1e-4
 
 * SUPPLY AND CONTROLS
 VDD AVDD 0 {vdd}
@@ -34,7 +34,7 @@ CCKB CKB 0 20f
 CH HOLD 0 20f     ; gm output and loop_cap follower switches
 CHB HOLDB 0 20f
 
-.tran 1n {tstop}
+.tran 5n {tstop}
 
 .control
 save i(vdd) v(AVDD) v(tapsrc) v(READY) v(PH1) v(PH1B) v(PH2) v(PH2B) v(CK) v(CKB) v(HOLD) v(HOLDB)
@@ -79,25 +79,30 @@ let supply_ua = irun*1e6
 echo "supply_ua = $&supply_ua"
 
 * phases, from the first period after EN to the end
-let nph = floor((v(AVDD)[length(v(AVDD))-1]*0 + time[length(time)-1] - 1.5u)/tp) - 2
+let tend = time[length(time)-1]
+let nph = floor((tend - 1.5u)/tp) - 3
 let gapmin = 1
 let skewmax = 0
 let k = 1
 while k <= nph
   meas tran f1 when p1=0.5 fall=$&k
-  meas tran r2 when p2=0.5 rise=$&k
   meas tran f2 when p2=0.5 fall=$&k
-  meas tran r1 when p1=0.5 rise=$&k
-  meas tran r1b when p1b=0.5 rise=$&k
-  meas tran f1b when p1b=0.5 fall=$&k
-  meas tran f2b when p2b=0.5 fall=$&k
-  meas tran r2b when p2b=0.5 rise=$&k
+  let t1 = f1 - 5n
+  let t2 = f2 - 5n
+  meas tran r2 when p2=0.5 rise=1 td=$&f1
+  meas tran r1 when p1=0.5 rise=1 td=$&f2
+  meas tran r1b when p1b=0.5 rise=1 td=$&t1
+  meas tran r2b when p2b=0.5 rise=1 td=$&t2
+  let t3 = r1 - 5n
+  let t4 = r2 - 5n
+  meas tran f1b when p1b=0.5 fall=1 td=$&t3
+  meas tran f2b when p2b=0.5 fall=1 td=$&t4
   let gapmin = min(gapmin, r2 - f1)
   let gapmin = min(gapmin, r1 - f2)
   let skewmax = max(skewmax, abs(r1b - f1))
   let skewmax = max(skewmax, abs(f1b - r1))
-  let skewmax = max(skewmax, abs(f2b - r2))
   let skewmax = max(skewmax, abs(r2b - f2))
+  let skewmax = max(skewmax, abs(f2b - r2))
   let k = k + 1
 end
 let nonoverlap_min_ns = gapmin*1e9
@@ -110,15 +115,16 @@ meas tran c2 when ckn=0.5 rise=2
 meas tran c3 when ckn=0.5 rise=3
 let ck_ratio = (c3 - c2)/tp
 echo "ck_ratio = $&ck_ratio"
+let nck = floor((tend - tr1)/(8*tp)) - 2
 let ckgap = 1
 let k = 1
-while k <= 12
-  meas tran kr when ckn=0.5 rise=$&k
-  meas tran kbf when ckbn=0.5 fall=$&k
+while k <= nck
   meas tran kf when ckn=0.5 fall=$&k
-  meas tran kbr when ckbn=0.5 rise=$&k
-  let ckgap = min(ckgap, kr - kbf)
+  meas tran kbf when ckbn=0.5 fall=$&k
+  meas tran kbr when ckbn=0.5 rise=1 td=$&kf
+  meas tran kr when ckn=0.5 rise=1 td=$&kbf
   let ckgap = min(ckgap, kbr - kf)
+  let ckgap = min(ckgap, kr - kbf)
   let k = k + 1
 end
 let ck_gap_min_ns = ckgap*1e9

@@ -45,7 +45,20 @@ XMROP READY READYB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XMRON READY READYB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * VSTART REPLICA
+* copy of the VCO input device; VGS falls and the PTAT drop on rppd rises with
+* temperature, which holds VSTART near the 0.9 V the VCO needs for f0
 XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
-XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=1u
-XRV VR AVSS AVSS rhigh w=0.5u l=50u
+XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=4u
+XRV VR AVSS AVSS rppd w=0.5u l=3900u
+
+* WIRE LOADS
+* about 10 um of route at 0.1 fF/um on each inner net
+CWENB ENB AVSS 1f
+CWSRC SRC AVSS 1f
+CWKICK KICK AVSS 1f
+CWSU SU AVSS 1f
+CWRDY RDY AVSS 1f
+CWRDYP RDYP AVSS 1f
+CWREADYB READYB AVSS 1f
+CWVR VR AVSS 1f
 .ends

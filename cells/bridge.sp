@@ -38,4 +38,7 @@ XCB AVSS VB AVSS AVSS sg13_hv_nmos w=58u l=20u m=2
 CWVA VA AVSS 15f
 CWCT CT AVSS 2f
 CWVB VB AVSS 10f
+CWENB ENB AVSS 1f
+CWTOPR TOPR AVSS 1f
+CWTOPB TOPB AVSS 1f
 .ends

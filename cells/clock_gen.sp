@@ -1,7 +1,11 @@
 * LOGIC PRIMITIVES
+* Every net, stack nodes included, carries 1 fF of estimated wire (about 10 um
+* of route at 0.1 fF/um). Without it the PSP hv models stop with a timestep too
+* small on nets that only drive gates.
 .subckt clock_gen_inv IN OUT AVDD AVSS
 XP OUT IN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XN OUT IN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 .ends
 
 .subckt clock_gen_nor2 A B OUT AVDD AVSS
@@ -9,6 +13,8 @@ XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XPB OUT B mid AVDD sg13_hv_pmos w=0.3u l=0.4u
 XNA OUT A AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XNB OUT B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
+Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 .ends
 
 .subckt clock_gen_nand2 A B OUT AVDD AVSS
@@ -16,107 +22,144 @@ XPA OUT A AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XPB OUT B AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XNA OUT A mid AVSS sg13_hv_nmos w=0.3u l=0.45u
 XNB mid B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
+Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 .ends
 
-* clocked inverter, drives OUT while EN is high
-.subckt clock_gen_cinv IN OUT EN ENB AVDD AVSS
-XP1 p1 IN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XP2 OUT ENB p1 AVDD sg13_hv_pmos w=0.3u l=0.4u
-XN2 OUT EN n1 AVSS sg13_hv_nmos w=0.3u l=0.45u
-XN1 n1 IN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+* NOR with a slow pull-up, so that OUT rises well after the other input fell
+.subckt clock_gen_nor2s A B OUT AVDD AVSS
+XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=2u    ; L sets the break-before-make gap
+XPB OUT B mid AVDD sg13_hv_pmos w=0.3u l=2u     ; L sets the break-before-make gap
+XNA OUT A AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XNB OUT B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
+Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 .ends
 
-* TG between A and B, on while EN is high
-.subckt clock_gen_tg A B EN ENB AVDD AVSS
-XN A EN B AVSS sg13_hv_nmos w=0.3u l=0.45u
-XP A ENB B AVDD sg13_hv_pmos w=0.3u l=0.4u
+* TOGGLE STAGE
+* Dynamic single-phase flip-flop with D tied to its own output, so Q inverts on
+* every rising edge of C. RST pulls Y low, which drives Q high with no fight.
+* The longest float is half a period of CLK, 16 TAP periods for the
+* last stage. XP2 and XP3 are long so that X and Y move only after CLK has
+* fallen below the NMOS threshold. With minimum devices the stage toggled
+* again on the falling edge of a 2 ns clock.
+.subckt clock_gen_tff CLK Q RST AVDD AVSS
+XP1 a Q AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XP2 x CLK a AVDD sg13_hv_pmos w=0.3u l=8u     ; slow, see above
+XN1 x Q AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XP3 y CLK AVDD AVDD sg13_hv_pmos w=0.3u l=8u  ; slow, see above
+XN2 y x b AVSS sg13_hv_nmos w=0.3u l=0.45u
+XN3 b CLK AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XNR y RST AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XP4 Q y AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XN4 Q CLK m AVSS sg13_hv_nmos w=0.3u l=0.45u
+XN5 m y AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_a a AVSS 1f   ; 10 um at 0.1 fF/um
+Cw_x x AVSS 1f
+Cw_y y AVSS 1f
+Cw_b b AVSS 1f
+Cw_m m AVSS 1f
+Cw_q Q AVSS 1f
 .ends
 
-* DELAYED FALL
-* OUT follows IN high at once and falls about 15 ns after IN falls. INB is the
-* complement of IN. The slow node only opens the pull-down of the NAND, and the
-* feedback device snaps it up once OUT falls, so no gate sits in crowbar for long.
-.subckt clock_gen_delay IN INB OUT AVDD AVSS
-XNR slow IN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XPS sw IN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XPL slow AVSS sw AVDD sg13_hv_pmos w=0.3u l=20u   ; charging current near 1 uA sets the delay
-XPF slow OUT AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XCS AVSS slow AVSS AVSS sg13_hv_nmos w=2u l=2u     ; MOS load on the slow node, about 12 fF in inversion
-XPA OUT slow AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XPB OUT INB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XNA OUT slow mid AVSS sg13_hv_nmos w=0.3u l=0.45u
-XNB mid INB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+* First stage. Its clock keeps running during reset, so the precharge device
+* is cut while RST is high.
+.subckt clock_gen_tff0 CLK Q RST AVDD AVSS
+XP1 a Q AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XP2 x CLK a AVDD sg13_hv_pmos w=0.3u l=8u     ; slow, see above
+XN1 x Q AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XPR r RST AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XP3 y CLK r AVDD sg13_hv_pmos w=0.3u l=8u     ; slow, see above
+XN2 y x b AVSS sg13_hv_nmos w=0.3u l=0.45u
+XN3 b CLK AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XNR y RST AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XP4 Q y AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XN4 Q CLK m AVSS sg13_hv_nmos w=0.3u l=0.45u
+XN5 m y AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_a a AVSS 1f   ; 10 um at 0.1 fF/um
+Cw_x x AVSS 1f
+Cw_r r AVSS 1f
+Cw_y y AVSS 1f
+Cw_b b AVSS 1f
+Cw_m m AVSS 1f
+Cw_q Q AVSS 1f
 .ends
 
-* STATIC FLIP-FLOP
-* Q takes D when C falls. RST forces Q low and QB high without any fight.
-.subckt clock_gen_dff D C CB Q QB RST RSTB AVDD AVSS
-XTM D am C CB AVDD AVSS clock_gen_tg
-Xgm am RSTB bm AVDD AVSS clock_gen_nand2
-XFM bm am CB C AVDD AVSS clock_gen_cinv
-XTS bm QB CB C AVDD AVSS clock_gen_tg
-Xgs QB RST Q AVDD AVSS clock_gen_nor2
-XFS Q QB C CB AVDD AVSS clock_gen_cinv
+* SLOW INVERTER
+* Output falls slowly through the long pull-down and rises at once.
+.subckt clock_gen_invs IN OUT AVDD AVSS
+XP OUT IN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XN OUT IN AVSS AVSS sg13_hv_nmos w=0.3u l=20u     ; L sets the non-overlap gap
+Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 .ends
 
 .subckt clock_gen AVDD AVSS EN READY TAP PH1 PH1B PH2 PH2B CK CKB HOLD HOLDB
 
+* INPUT WIRES
+Cw_en EN AVSS 1f       ; 10 um at 0.1 fF/um
+Cw_ready READY AVSS 1f ; 10 um at 0.1 fF/um
+
 * TAP STAGE
 * One unit input on TAP. While X is high the pull-down runs through a long
-* diode-connected device, and while X is low the pull-up does, so the crowbar
-* current on the slow ring ramps stays below about 1 uA. The bypass devices
-* follow Y and make the stage regenerative with hysteresis.
+* diode-connected device, and while X is low the pull-up does, which limits the
+* crowbar current on the slow ring ramps. The bypass devices follow Y and make
+* the stage regenerative with hysteresis.
 XPI x TAP pu AVDD sg13_hv_pmos w=0.3u l=0.4u      ; unit input
 XNI x TAP pd AVSS sg13_hv_nmos w=0.3u l=0.45u     ; unit input
-XPD pu pu AVDD AVDD sg13_hv_pmos w=0.3u l=10u     ; starved pull-up, L for low crowbar
-XPB pu y AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XND pd pd ne AVSS sg13_hv_nmos w=0.3u l=10u       ; starved pull-down, L for low crowbar
-XNB pd y ne AVSS sg13_hv_nmos w=0.3u l=0.45u
+XPD pu pu AVDD AVDD sg13_hv_pmos w=0.3u l=4u      ; starved pull-up
+XPB pu PH1B AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XND pd pd ne AVSS sg13_hv_nmos w=0.3u l=4u        ; starved pull-down
+XNB pd PH2 ne AVSS sg13_hv_nmos w=0.3u l=0.45u
 XNE ne EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XPE x EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u     ; X high while disabled
-
+Cw_x x AVSS 1f     ; 10 um at 0.1 fF/um
+Cw_pu pu AVSS 1f
+Cw_pd pd AVSS 1f
+Cw_ne ne AVSS 1f
 XIY x y AVDD AVSS clock_gen_inv
-XIS y s AVDD AVSS clock_gen_inv
 
 * NON-OVERLAP
-Xn1 y d2 n1 AVDD AVSS clock_gen_nor2
-Xn2 s d1 n2 AVDD AVSS clock_gen_nor2
-XD1 n1 n1b d1 AVDD AVSS clock_gen_delay
-XD2 n2 n2b d2 AVDD AVSS clock_gen_delay
-
-* PHASE DRIVERS
-XI1b n1 n1b AVDD AVSS clock_gen_inv
-XI1 n1b PH1 AVDD AVSS clock_gen_inv
-XI1n n1 PH1B AVDD AVSS clock_gen_inv
-XI2b n2 n2b AVDD AVSS clock_gen_inv
-XI2 n2b PH2 AVDD AVSS clock_gen_inv
-XI2n n2 PH2B AVDD AVSS clock_gen_inv
+* Each phase starts only after the other one has ended and the slow inverter
+* has let its output fall.
+Xn1 y d2 PH1 AVDD AVSS clock_gen_nor2
+Xn2 x d1 PH2 AVDD AVSS clock_gen_nor2
+XI1b PH1 PH1B AVDD AVSS clock_gen_inv
+XI2b PH2 PH2B AVDD AVSS clock_gen_inv
+XD1 PH1B d1 AVDD AVSS clock_gen_invs
+XD2 PH2B d2 AVDD AVSS clock_gen_invs
 
 * RESET
 Xrst EN READY rst AVDD AVSS clock_gen_nand2
-Xrstb rst rstb AVDD AVSS clock_gen_inv
 
-* DIVIDER AND START COUNT
-Xb0 q0b n1b n1 q0 q0b rst rstb AVDD AVSS clock_gen_dff
-Xb1 q1b q0 q0b q1 q1b rst rstb AVDD AVSS clock_gen_dff
-Xb2 q2b q1 q1b q2 q2b rst rstb AVDD AVSS clock_gen_dff
-Xb3 q3b q2 q2b q3 q3b rst rstb AVDD AVSS clock_gen_dff
-Xb4 q4b q3 q3b q4 q4b rst rstb AVDD AVSS clock_gen_dff
-Xb5 q5b q4 q4b q5 q5b rst rstb AVDD AVSS clock_gen_dff
-Xdone AVDD q5 q5b done doneb rst rstb AVDD AVSS clock_gen_dff
+* COUNTER
+* Ripple down-counter, all ones at reset and clocked by PH1 rising. Q5 rises
+* again on the 64th edge after reset.
+Xq0 PH1 q0 rst AVDD AVSS clock_gen_tff0
+Xq1 q0 q1 rst AVDD AVSS clock_gen_tff
+Xq2 q1 q2 rst AVDD AVSS clock_gen_tff
+Xq3 q2 q3 rst AVDD AVSS clock_gen_tff
+Xq4 q3 q4 rst AVDD AVSS clock_gen_tff
+Xq5 q4 q5 rst AVDD AVSS clock_gen_tff
+
+* DONE LATCH
+* HOLD is the latch node. It is high from reset until the next rising edge of
+* q5 pulls it low, and the long-channel keeper holds it while q5 is low.
+XDP dy q5 AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; slow precharge, as in the counter
+XDR dy rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XDQ HOLD dy AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XDC HOLD q5 dc AVSS sg13_hv_nmos w=0.3u l=0.45u
+XDN dc dy AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XKP HOLD HOLDB AVDD AVDD sg13_hv_pmos w=0.3u l=4u   ; weak keeper
+XKN HOLD HOLDB AVSS AVSS sg13_hv_nmos w=0.3u l=4u   ; weak keeper
+XIhb HOLD HOLDB AVDD AVSS clock_gen_inv
+Cw_dy dy AVSS 1f   ; 10 um at 0.1 fF/um
+Cw_dc dc AVSS 1f
+Cw_hold HOLD AVSS 1f
 
 * CHOPPER CLOCKS
-Xk1 q2b dkb k1 AVDD AVSS clock_gen_nor2
-Xk2 q2 dk k2 AVDD AVSS clock_gen_nor2
-XDK k1 k1b dk AVDD AVSS clock_gen_delay
-XDKB k2 k2b dkb AVDD AVSS clock_gen_delay
-XIk1 k1 k1b AVDD AVSS clock_gen_inv
-XIk1o k1b CK AVDD AVSS clock_gen_inv
-XIk2 k2 k2b AVDD AVSS clock_gen_inv
-XIk2o k2b CKB AVDD AVSS clock_gen_inv
-
-* HOLD DRIVERS
-XIh done HOLD AVDD AVSS clock_gen_inv
-XIhb doneb HOLDB AVDD AVSS clock_gen_inv
+* q2 changes early in PH1. The slow NOR pull-ups give the break-before-make gap.
+XIq2 q2 q2b AVDD AVSS clock_gen_inv
+Xk1 q2 CKB CK AVDD AVSS clock_gen_nor2s
+Xk2 q2b CK CKB AVDD AVSS clock_gen_nor2s
 
 .ends

@@ -12,19 +12,23 @@ XCH8 DVDD DVSS IN8 PH8 level_down_channel
 
 .subckt level_down_channel DVDD DVSS IN OUT
 
-* RAISED-TRIP INPUT
-* two stacked NMOS thresholds put the trip near the middle of the ring swing;
-* a plain DVDD inverter would trip near 0.5 V and pair up the ring edges
-XM1 X IN S DVSS sg13_hv_nmos w=0.3u l=0.45u
-XM2 S S DVSS DVSS sg13_hv_nmos w=0.3u l=0.45u
-* weak load, about 0.5 uA while IN is high
-XM3 X DVSS DVDD DVDD sg13_hv_pmos w=0.3u l=2u
+* INPUT FOLLOWER
+* Y follows IN less one threshold, so the DVDD inverter below trips with IN
+* near 1.4 V, close to the middle of the ring swing. A plain DVDD inverter on
+* the ring node would trip near 0.5 V and pair up the ring edges.
+XM1 DVDD IN Y DVSS sg13_hv_nmos w=0.3u l=0.45u
+* sink about 0.3 uA, sized for a falling edge of a few ns on Y
+XM2 Y DVDD DVSS DVSS sg13_hv_nmos w=0.3u l=4u
 
-* OUTPUT INVERTER
-XM4 OUT X DVDD DVDD sg13_hv_pmos w=0.6u l=0.4u
-XM5 OUT X DVSS DVSS sg13_hv_nmos w=0.3u l=0.45u
+* OUTPUT INVERTERS
+XM3 YB Y DVDD DVDD sg13_hv_pmos w=0.3u l=0.4u
+XM4 YB Y DVSS DVSS sg13_hv_nmos w=0.3u l=0.45u
+XM5 OUT YB DVDD DVDD sg13_hv_pmos w=0.6u l=0.4u
+XM6 OUT YB DVSS DVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * WIRE LOADS
-* about 20 um of route inside the channel at 0.1 fF/um
-CWX X DVSS 1f
+* about 10 to 20 um of route inside the channel at 0.1 fF/um
+CWY Y DVSS 1f
+CWYB YB DVSS 1f
+CWOUT OUT DVSS 2f
 .ends

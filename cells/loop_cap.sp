@@ -27,4 +27,12 @@ XMI2 VLPF VLPF TAIL AVDD sg13_hv_pmos w=20u l=2u
 XMN3 DN DN AVSS AVSS sg13_hv_nmos w=8u l=4u
 XMN4 VLPF DN AVSS AVSS sg13_hv_nmos w=8u l=4u
 XMNOFF DN HOLDB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+
+* WIRE LOADS
+* about 10 um of route at 0.1 fF/um on each inner net
+CWENB ENB AVSS 1f
+CWPB PB AVSS 1f
+CWHB HB AVSS 1f
+CWTAIL TAIL AVSS 1f
+CWDN DN AVSS 1f
 .ends

@@ -6,18 +6,29 @@ XMENN ENB EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * V-TO-I
 XMVIEN VBP EN DRN AVSS sg13_hv_nmos w=0.3u l=0.45u
-XMVI DRN VCTRL SRC AVSS sg13_hv_nmos w=1u l=4u  ; near moderate inversion, lifts VCTRL by 70 mV
-XRDEG SRC AVSS AVSS rhigh w=0.5u l=1760u  ; about 5.2 MOhm, 0.24 V at f0
+XMVI DRN VCTRL SRC AVSS sg13_hv_nmos w=1u l=4u  ; W/L 0.25 sets VCTRL near 0.9 V at f0
+XRDEG SRC AVSS AVSS rhigh w=0.5u l=1760u  ; 5.7 MOhm at tt, 0.24 V across it at f0
 
 * BIAS MIRRORS
-XMPD VBP VBP AVDD AVDD sg13_hv_pmos w=0.3u l=8u  ; 1:16 into each starver
-XMPN VBN VBP AVDD AVDD sg13_hv_pmos w=0.3u l=16u  ; half current to save power
-XMND VBN VBN AVSS AVSS sg13_hv_nmos w=0.3u l=16u  ; 1:32 into each starver
-XMPOFF VBP EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XMNOFF VBN ENB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMPD PDIO VBP AVDD AVDD sg13_hv_pmos w=0.3u l=4u  ; 1:16 into each starver
+XMPDEN VBP ENB PDIO AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMPN VBN VBP AVDD AVDD sg13_hv_pmos w=0.3u l=4u
+XMNDEN VBN EN NDIO AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMND NDIO VBN AVSS AVSS sg13_hv_nmos w=0.3u l=4.2u  ; 1:19 into each starver
+
+* STATIC RING WHILE EN IS LOW
+* The starvers are driven fully on and the diodes are cut off, so the ring is
+* plain CMOS logic. Stage 0 loses its pull-down and XMHOLD pulls P0 high, so
+* every node sits at a rail with no supply current. EN high releases stage 0
+* first and a single wave starts from P0.
+XMPOFF VBP ENB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMNOFF VBN EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMN0EN VBN0 EN VBN AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMN0OFF VBN0 ENB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMHOLD P0 EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  ; an off copy sits on P1 to P8
 
 * RING
-XS0 AVDD AVSS VBP VBN P8 P0 vco_stage
+XS0 AVDD AVSS VBP VBN0 P8 P0 vco_stage
 XS1 AVDD AVSS VBP VBN P0 P1 vco_stage
 XS2 AVDD AVSS VBP VBN P1 P2 vco_stage
 XS3 AVDD AVSS VBP VBN P2 P3 vco_stage
@@ -26,19 +37,6 @@ XS5 AVDD AVSS VBP VBN P4 P5 vco_stage
 XS6 AVDD AVSS VBP VBN P5 P6 vco_stage
 XS7 AVDD AVSS VBP VBN P6 P7 vco_stage
 XS8 AVDD AVSS VBP VBN P7 P8 vco_stage
-
-* RESET WHILE EN IS LOW
-* Even nodes are held low and odd nodes high, so only stage 0 sees a conflict and
-* a single wave starts. Every node also carries the unused opposite device.
-XR0 AVDD AVSS EN ENB P0 vco_hold_low
-XR1 AVDD AVSS EN ENB P1 vco_hold_high
-XR2 AVDD AVSS EN ENB P2 vco_hold_low
-XR3 AVDD AVSS EN ENB P3 vco_hold_high
-XR4 AVDD AVSS EN ENB P4 vco_hold_low
-XR5 AVDD AVSS EN ENB P5 vco_hold_high
-XR6 AVDD AVSS EN ENB P6 vco_hold_low
-XR7 AVDD AVSS EN ENB P7 vco_hold_high
-XR8 AVDD AVSS EN ENB P8 vco_hold_low
 
 * DUMMY TAP INPUTS
 XD1 AVDD AVSS P1 vco_dummy_input
@@ -50,28 +48,34 @@ XD6 AVDD AVSS P6 vco_dummy_input
 XD7 AVDD AVSS P7 vco_dummy_input
 XD8 AVDD AVSS P8 vco_dummy_input
 
+* WIRE LOADS
+* about 10 um of route at 0.1 fF/um on each bias net; nets that only drive
+* gates also need it for the transient solver to converge
+CWENB ENB AVSS 2f
+CWVBP VBP AVSS 1f
+CWVBN VBN AVSS 1f
+CWVBN0 VBN0 AVSS 1f
+CWPDIO PDIO AVSS 1f
+CWNDIO NDIO AVSS 1f
+CWDRN DRN AVSS 1f
+CWSRC SRC AVSS 1f
 .ends vco
 
 .subckt vco_stage AVDD AVSS VBP VBN IN OUT
-XMPS TOP VBP AVDD AVDD sg13_hv_pmos w=0.6u l=1u  ; small gate area, fast bias settling
+* The starvers keep the diode finger width and the same L ratio on both sides, so
+* the rise and fall currents track over corners and the 18 edges stay even.
+XMPS TOP VBP AVDD AVDD sg13_hv_pmos w=2.4u l=2u ng=8  ; diode fingers at half L
 XMPW OUT IN TOP AVDD sg13_hv_pmos w=0.3u l=0.4u  ; minimum, sets node load
 XMNW OUT IN BOT AVSS sg13_hv_nmos w=0.3u l=0.45u
-XMNS BOT VBN AVSS AVSS sg13_hv_nmos w=0.6u l=1u
+XMNS BOT VBN AVSS AVSS sg13_hv_nmos w=2.7u l=2u ng=9  ; 19% above the PMOS side to match rise and fall delays
 CW OUT AVSS 0.5f  ; ring route, about 5 um at 0.1 fF/um
+CWT TOP AVSS 1f  ; starver drain, about 10 um of route
+CWB BOT AVSS 1f
 .ends vco_stage
-
-.subckt vco_hold_low AVDD AVSS EN ENB NODE
-XMN NODE ENB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XMP NODE AVDD AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  ; off, load balance
-.ends vco_hold_low
-
-.subckt vco_hold_high AVDD AVSS EN ENB NODE
-XMP NODE EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XMN NODE AVSS AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u  ; off, load balance
-.ends vco_hold_high
 
 .subckt vco_dummy_input AVDD AVSS IN
 XMN AVSS IN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XMP AVDD IN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMHOLD IN AVDD AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u  ; matches the P0 hold-up drain
 CW IN AVSS 2f  ; matches the TAP route, about 20 um at 0.1 fF/um
 .ends vco_dummy_input
