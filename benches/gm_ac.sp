@@ -5,11 +5,11 @@ VDD avdd 0 {vdd}
 VSUP avdd avdd_cell 0
 XDUT avdd_cell 0 inp inn ck ckb hold holdb vbp vbn out gm_cell
 
-* BIAS STAND-IN
-IBP vbp 0 100n
-XBP vbp vbp avdd avdd sg13_hv_pmos w=1u l=4u
-IBN avdd vbn 100n
-XBN vbn vbn 0 0 sg13_hv_nmos w=1u l=4u
+* BIAS
+* the project's bias block, guided to its running point
+XBIAS avdd 0 en vbp vbn vstart ready bias
+REN avdd en 1k
+.nodeset v(vbp)={vdd-0.8} v(vbn)=0.64 v(xbias.kick)=0
 
 * INPUTS
 ECM cm 0 avdd 0 0.5
@@ -35,15 +35,16 @@ RHOLD hold 0 1k
 RHOLDB holdb avdd 1k
 
 * LOAD
-CLPF out 0 0.6n
-CVCO out 0 50f
+* loop_cap with HOLD low (follower off), and the VCO input gate with its route
+XLPF avdd 0 en out vstart vbn hold holdb loop_cap
+CVCO out 0 30f
 
 .control
 * OPERATING POINTS
 * Index k = 2*j + state, with OUT at 1.1, 0.6 and 1.4 V (j) and CK high, then CKB high.
 * The gain is read at 1 uHz, far below the output pole (near 0.04 Hz), and gm at
 * 100 Hz, where CLPF alone sets the load.
-let cload = 0.6e-9 + 50e-15
+let cload = 0.6e-9 + 30e-15
 let gain = vector(6)
 let gm = vector(6)
 let offset = vector(6)

@@ -8,15 +8,6 @@ XN OUT IN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 .ends
 
-.subckt clock_gen_nor2 A B OUT AVDD AVSS
-XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XPB OUT B mid AVDD sg13_hv_pmos w=0.3u l=0.4u
-XNA OUT A AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XNB OUT B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
-Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
-.ends
-
 .subckt clock_gen_nand2 A B OUT AVDD AVSS
 XPA OUT A AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XPB OUT B AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
@@ -28,8 +19,8 @@ Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 
 * NOR with a slow pull-up, so that OUT rises well after the other input fell
 .subckt clock_gen_nor2s A B OUT AVDD AVSS
-XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=2u    ; L sets the break-before-make gap
-XPB OUT B mid AVDD sg13_hv_pmos w=0.3u l=2u     ; L sets the break-before-make gap
+XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=5u    ; L sets the break-before-make gap
+XPB OUT B mid AVDD sg13_hv_pmos w=0.3u l=5u     ; L sets the break-before-make gap
 XNA OUT A AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XNB OUT B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
@@ -38,16 +29,17 @@ Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 
 * TOGGLE STAGE
 * Dynamic single-phase flip-flop with D tied to its own output, so Q inverts on
-* every rising edge of C. RST pulls Y low, which drives Q high with no fight.
-* The longest float is half a period of CLK, 16 TAP periods for the
-* last stage. XP2 and XP3 are long so that X and Y move only after CLK has
-* fallen below the NMOS threshold. With minimum devices the stage toggled
-* again on the falling edge of a 2 ns clock.
+* every rising edge of CLK. RST pulls Y low, which drives Q high with no fight.
+* The longest float is half a period of CLK, 16 TAP periods for the last
+* stage. At ff_hot a floating low Y leaks up by about 1.5 V/us, so the slow
+* stages miscount there. XP1 is long so that X cannot rise through a half-open
+* XP2 when Q falls on a clock edge. With a minimum XP1 the stage toggled back
+* within the same edge. The stage still needs clock edges of about 2 ns or less.
 .subckt clock_gen_tff CLK Q RST AVDD AVSS
-XP1 a Q AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XP2 x CLK a AVDD sg13_hv_pmos w=0.3u l=8u     ; slow, see above
+XP1 a Q AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; slows the toggle loop, see above
+XP2 x CLK a AVDD sg13_hv_pmos w=0.3u l=0.4u
 XN1 x Q AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XP3 y CLK AVDD AVDD sg13_hv_pmos w=0.3u l=8u  ; slow, see above
+XP3 y CLK AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XN2 y x b AVSS sg13_hv_nmos w=0.3u l=0.45u
 XN3 b CLK AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XNR y RST AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
@@ -65,11 +57,11 @@ Cw_q Q AVSS 1f
 * First stage. Its clock keeps running during reset, so the precharge device
 * is cut while RST is high.
 .subckt clock_gen_tff0 CLK Q RST AVDD AVSS
-XP1 a Q AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XP2 x CLK a AVDD sg13_hv_pmos w=0.3u l=8u     ; slow, see above
+XP1 a Q AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; slows the toggle loop, see above
+XP2 x CLK a AVDD sg13_hv_pmos w=0.3u l=0.4u
 XN1 x Q AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XPR r RST AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XP3 y CLK r AVDD sg13_hv_pmos w=0.3u l=8u     ; slow, see above
+XP3 y CLK r AVDD sg13_hv_pmos w=0.3u l=0.4u
 XN2 y x b AVSS sg13_hv_nmos w=0.3u l=0.45u
 XN3 b CLK AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XNR y RST AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
@@ -83,6 +75,18 @@ Cw_y y AVSS 1f
 Cw_b b AVSS 1f
 Cw_m m AVSS 1f
 Cw_q Q AVSS 1f
+.ends
+
+* NOR whose inputs B and C carry the same signal, C delayed. B alone drives
+* the pull-down and C alone the pull-up, so OUT falls as soon as B rises and
+* rises only after C has fallen, with no crowbar current from the slow C.
+.subckt clock_gen_nor2d A B C OUT AVDD AVSS
+XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XPC OUT C mid AVDD sg13_hv_pmos w=0.3u l=0.4u
+XNA OUT A AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XNB OUT B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
+Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
 .ends
 
 * SLOW INVERTER
@@ -102,8 +106,9 @@ Cw_ready READY AVSS 1f ; 10 um at 0.1 fF/um
 * TAP STAGE
 * One unit input on TAP. While X is high the pull-down runs through a long
 * diode-connected device, and while X is low the pull-up does, which limits the
-* crowbar current on the slow ring ramps. The bypass devices follow Y and make
-* the stage regenerative with hysteresis.
+* crowbar current on the slow ring ramps. The bypass devices follow PH1B and
+* PH2, so the stage gets its hysteresis through the non-overlap latch. With the
+* bypass gates on Y, tt runs stopped within 10 us with a timestep too small.
 XPI x TAP pu AVDD sg13_hv_pmos w=0.3u l=0.4u      ; unit input
 XNI x TAP pd AVSS sg13_hv_nmos w=0.3u l=0.45u     ; unit input
 XPD pu pu AVDD AVDD sg13_hv_pmos w=0.3u l=4u      ; starved pull-up
@@ -120,9 +125,9 @@ XIY x y AVDD AVSS clock_gen_inv
 
 * NON-OVERLAP
 * Each phase starts only after the other one has ended and the slow inverter
-* has let its output fall.
-Xn1 y d2 PH1 AVDD AVSS clock_gen_nor2
-Xn2 x d1 PH2 AVDD AVSS clock_gen_nor2
+* has let its output fall. The output floats low for that delay.
+Xn1 y PH2 d2 PH1 AVDD AVSS clock_gen_nor2d
+Xn2 x PH1 d1 PH2 AVDD AVSS clock_gen_nor2d
 XI1b PH1 PH1B AVDD AVSS clock_gen_inv
 XI2b PH2 PH2B AVDD AVSS clock_gen_inv
 XD1 PH1B d1 AVDD AVSS clock_gen_invs
@@ -134,7 +139,8 @@ Xrst EN READY rst AVDD AVSS clock_gen_nand2
 * COUNTER
 * Ripple down-counter, all ones at reset and clocked by PH1 rising. Q5 rises
 * again on the 64th edge after reset.
-Xq0 PH1 q0 rst AVDD AVSS clock_gen_tff0
+XIc PH1B ck0 AVDD AVSS clock_gen_inv   ; sharp copy of PH1 for the first stage
+Xq0 ck0 q0 rst AVDD AVSS clock_gen_tff0
 Xq1 q0 q1 rst AVDD AVSS clock_gen_tff
 Xq2 q1 q2 rst AVDD AVSS clock_gen_tff
 Xq3 q2 q3 rst AVDD AVSS clock_gen_tff
@@ -142,9 +148,9 @@ Xq4 q3 q4 rst AVDD AVSS clock_gen_tff
 Xq5 q4 q5 rst AVDD AVSS clock_gen_tff
 
 * DONE LATCH
-* HOLD is the latch node. It is high from reset until the next rising edge of
-* q5 pulls it low, and the long-channel keeper holds it while q5 is low.
-XDP dy q5 AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; slow precharge, as in the counter
+* HOLD is the latch node. It is high from reset until q5 rises again after its
+* first fall, and the long-channel keeper holds it while q5 is low.
+XDP dy q5 AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; dy must stay low until q5 has fallen
 XDR dy rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XDQ HOLD dy AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XDC HOLD q5 dc AVSS sg13_hv_nmos w=0.3u l=0.45u

@@ -17,7 +17,7 @@ XCH8 DVDD DVSS IN8 PH8 level_down_channel
 * near 1.4 V, close to the middle of the ring swing. A plain DVDD inverter on
 * the ring node would trip near 0.5 V and pair up the ring edges.
 XM1 DVDD IN Y DVSS sg13_hv_nmos w=0.3u l=0.45u
-* sink about 0.3 uA, sized for a falling edge of a few ns on Y
+* sink about 1 uA at tt, a falling edge of a few ns on Y
 XM2 Y DVDD DVSS DVSS sg13_hv_nmos w=0.3u l=4u
 
 * OUTPUT INVERTERS

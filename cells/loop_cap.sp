@@ -13,7 +13,7 @@ XCLPF AVDD VLPF AVDD AVDD sg13_hv_pmos w=100u l=20u m=68
 XMDIS VLPF ENB AVSS AVSS sg13_hv_nmos w=2u l=0.45u
 
 * FOLLOWER BIAS
-* 50 units from VBN give about 5 uA, mirrored 8 times into a 40 uA tail
+* 50 units from VBN give about 5 uA, mirrored 16 times into an 80 uA tail
 XMB1 PB VBN HB AVSS sg13_hv_nmos w=50u l=4u
 XMB2 HB HOLD AVSS AVSS sg13_hv_nmos w=2u l=0.45u
 XMBP PB PB AVDD AVDD sg13_hv_pmos w=4u l=2u
@@ -21,7 +21,7 @@ XMBOFF PB HOLD AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 
 * FOLLOWER
 * single stage, VLPF is its output, CLPF is the compensation
-XMT TAIL PB AVDD AVDD sg13_hv_pmos w=32u l=2u
+XMT TAIL PB AVDD AVDD sg13_hv_pmos w=64u l=2u
 XMI1 DN VSTART TAIL AVDD sg13_hv_pmos w=20u l=2u
 XMI2 VLPF VLPF TAIL AVDD sg13_hv_pmos w=20u l=2u
 XMN3 DN DN AVSS AVSS sg13_hv_nmos w=8u l=4u
