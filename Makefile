@@ -2,18 +2,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all check lock-tt test unit signoff clean
+.PHONY: all check lock-tt test unit signoff clean crossing-ff-low
 
 all: check
 
 # NETLIST AND CONFIGURATION CHECKS
 check:
-	for config in $(SIGNOFF_CONFIGS); do signoff validate $$config || exit 1; done
+	for config in $(SIGNOFF_CONFIGS) benches/loop.toml; do signoff validate $$config || exit 1; done
 
 # MAIN JOB
-# the whole loop near lock at tt: period, R*C, error and power
+# the whole loop from enable at tt: period, R*C, error and power
 lock-tt:
-	signoff sim signoff/tsense.toml lock --corner tt
+	signoff sim benches/loop.toml lock --corner tt
 
 # TESTS
 unit:
@@ -26,3 +26,9 @@ test: check unit signoff
 
 clean:
 	rm -rf build
+
+# CROSSING RECORDS
+# ff MOS at 110 C with AVDD at its low end, where the gm output ceiling is lowest
+crossing-ff-low:
+	signoff sim signoff/tsense.toml gm_ac --corner ff_hot --at vdd=3.0
+	signoff sim signoff/tsense.toml vco --corner ff_hot --at vdd=3.0

@@ -1,5 +1,6 @@
 FLL start-up from enable with VLPF at zero
-.options num_threads=1 method=gear reltol=1e-4
+* default reltol, because 1e-4 stalls the whole loop shortly after enable
+.options num_threads=1 method=gear
 .include $ROOT/cells/fll_top.sp
 .include $ROOT/benches/counter_load.sp
 

@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - About 25 000 SC periods of fll_top at about 1 s each would take CI over 30 minutes on 8 cores.
      - serious
      - Stop times are given in SC periods (450 for lock, rstep and supply runs, 300 for mismatch samples, 0.45 ms for startup). period_mismatch runs at tt only.
-     - The timed 40-period slice at ff_hot and the bench costs in the README.
+     - The timed slices of fll_top in the README: the loop costs about 20 s of ngspice time an SC period, so the plan's stop times do not fit CI and the loop rows stay pending.
    * - R4
      - EN tied high while AVDD ramps. A start count reset only by EN can power up at its terminal count and never assert HOLD.
      - moderate
      - The start count is held in reset while EN is low or READY is low.
-     - clock_gen bench (READY dropped and raised again); bias_start covers the supply ramp of the bias.
+     - clock_gen bench, rows hold_count and hold_restart (READY dropped and raised again); bias_start covers the supply ramp of the bias. The lock bench starts every corner from an AVDD ramp, but does not run to lock yet.
    * - R5
      - With Cf = 0 the single-capacitor cell has no balance point, and the measured ratio follows the node parasitic, not the closed form of the reference paper.
      - moderate
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R11
      - A level-down trip near 0.2 of the ring swing pairs the 18 transitions (0.73 LSB rms), and 0.5 um rhigh adds 1/f noise.
      - moderate
-     - level_down raises its trip with two stacked NMOS thresholds, the vco adds dummy loads for equal node load, and R is 2 um wide.
-     - vco bench (edge spacing); the model's use of the measured instants is not built yet.
+     - level_down takes each ring node through an NMOS follower, so it trips near 1.4 V, the vco adds dummy loads for equal node load, and R is 2 um wide.
+     - level_down bench, row phase_spacing: still open, 46 to 54% because the follower falls slowly (signoff/pending). The model's use of the measured instants is not built yet.
    * - S1
      - EN low for minutes lets leakage lift VLPF, and a high VLPF at enable ends HOLD before precharge and leaves a long slew.
      - moderate
@@ -80,5 +80,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S3
      - ff at 110 C with AVDD at 3.0 V is never run, though the gm output ceiling is lowest there.
      - moderate
-     - The VCO must reach f0 with VCTRL at most 1.4 V at every corner. gm_ac is to be run at that crossing.
-     - Crossing run outside CI, not run yet.
+     - The VCO must reach f0 with VCTRL inside 0.6 to 1.4 V at every corner (row vco_f0_control), and the gm cell keeps its gain over that range.
+     - gm_ac at ff_hot with AVDD at 3.0 V (`make crossing-ff-low`): 84.6 dB at OUT = 0.6 V and 89.9 dB at 1.4 V. vco at the same crossing: VCTRL at f0 in the README.
