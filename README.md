@@ -29,13 +29,27 @@ Figures come from `signoff run signoff/tsense.toml` (the CI run of this revision
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| gm_dc_gain: gm cell DC gain, choppers held | at least 70 dB | 92.4 | 93.0 | 87.7 | met |
+| bias_startup: bias start from EN and from an AVDD ramp | at most 50 us | 6.3 | 7.5 | 5.4 | met |
+| precharge: VLPF within 5 mV of VSTART during HOLD | at most 20 us | 17.4 | 19.1 | 15.3 | met (own row) |
+| disabled_vlpf: VLPF at enable after a start at AVDD | at most 50 mV | 1.9 | 1.1 | 6.7 | met (own row) |
+| switched_cap: C_eff against C | -1 to 1 % | 0.50 | 0.48 | 0.52 | met (own row) |
+| vco_f0_control: VCTRL at f0 = 1/(R·C) | 0.6 to 1.4 V | 0.905 | 0.901 | 0.908 | met (own row) |
+| vco_current: VCO current at f0 | at most 1.3 uA | 1.26 | | | met (own row) |
+| transducer_choice: rhigh TC over rppd TC | at least 1 | 12.1 | 12.1 | 12.1 | met (own row) |
+| phase_spacing: 18 transitions against T/18 | at most 25 % | 47.0 | 46.1 | 54.0 | pending |
+| hold_count, hold_restart: HOLD length in SC periods | 63 to 65 | | | | pending |
+| nonoverlap: SC phase gap | at least 5 ns | | | | pending |
+| clock_gen_current: hv logic current at f0 | at most 1.5 uA | 2.19 | | | pending |
+| analog_power, period_accuracy, period_mismatch, r_step, function_typical, function_corners | specification | | | | pending, loop not simulated to lock |
+| model and counter rows | specification | | | | pending, not built |
 
 The transducer and reference resistor, from the kit models (bench transducer, at their operating bias of 1.65 V):
 
 | Resistor | Geometry | R at -20 / 27 / 110 C (tt) | TC, -20 to 110 C |
 |---|---|---|---|
-TRANSDUCER_TABLE
+| rhigh (transducer) | w = 2 um, l = 1412 um | 1113 / 1000 / 824 kOhm | -2224 ppm/K (kit TC1 -2300 ppm/K, TC2 +2.1 ppm/K²) |
+| rppd (reference) | w = 1 um, l = 11600 um | 2980 kOhm at 27 C | +184 ppm/K (kit TC1 +170 ppm/K, TC2 +0.4 ppm/K²) |
 
 rhigh has the larger temperature coefficient in magnitude, so it is the transducer.
 
@@ -57,7 +71,17 @@ Wall time of one ngspice run on one core (one thread a run).
 
 | Bench | tt | ss_cold | ff_hot | Notes |
 |---|---|---|---|---|
-COST_TABLE
+| transducer | under 1 s | under 1 s | under 1 s | operating points only |
+| bias_start | 48 s | 56 s | 48 s | |
+| bridge_ceff | 46 s | 44 s | 51 s | 140 us of the bridge alone |
+| gm_ac | 6 s | 8 s | 5 s | |
+| loop_cap | 4 s | 3 s | 4 s | |
+| vco | 196 s | 239 s | 209 s | |
+| level_down | 200 s | 161 s | 255 s | |
+| clock_gen | 485 s | 661 s | 61 s | stops with "timestep too small" at ff_hot |
+| fll_top slice (lock deck, 14 us) | 400 s | | 76 s | tt: 10 674 time points, about 17 SC periods with the start; ff_hot: stops 0.65 us after enable |
+
+The block rows are the wall times of the runs inside the `signoff run` recorded in Results, with up to eight runs sharing the machine. The fll_top slice is the lock deck cut to 14 us and run by hand with ngspice at the default reltol, at tt and ff_hot, before the clock_gen fix; at roughly 20 s an SC period, the plan's 450-period lock run would take hours, which is why the loop rows are pending.
 
 ## Files
 
