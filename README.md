@@ -38,8 +38,8 @@ Figures come from `signoff run signoff/tsense.toml` (the CI run of this revision
 | vco_current: VCO current at f0 | at most 1.3 uA | 1.26 | | | met (own row) |
 | transducer_choice: rhigh TC over rppd TC | at least 1 | 12.1 | 12.1 | 12.1 | met (own row) |
 | phase_spacing: 18 transitions against T/18 | at most 25 % | 47.0 | 46.1 | 54.0 | pending |
-| hold_count, hold_restart: HOLD length in SC periods | 63 to 65 | | | | pending |
-| nonoverlap: SC phase gap | at least 5 ns | | | | pending |
+| hold_count, hold_restart: HOLD length in SC periods | 63 to 65 | 63.7 | 63.8 | stops | pending at ff_hot |
+| nonoverlap: SC phase gap | at least 5 ns | 14.7 | 16.6 | stops | pending at ff_hot |
 | clock_gen_current: hv logic current at f0 | at most 1.5 uA | 2.19 | | | pending |
 | analog_power, period_accuracy, period_mismatch, r_step, function_typical, function_corners | specification | | | | pending, loop not simulated to lock |
 | model and counter rows | specification | | | | pending, not built |
@@ -78,10 +78,10 @@ Wall time of one ngspice run on one core (one thread a run).
 | loop_cap | 4 s | 3 s | 4 s | |
 | vco | 196 s | 239 s | 209 s | |
 | level_down | 200 s | 161 s | 255 s | |
-| clock_gen | 485 s | 661 s | 61 s | stops with "timestep too small" at ff_hot |
+| clock_gen | 485 s | 661 s | 61 s | stops with "timestep too small" 5.3 us into the ff_hot run |
 | fll_top slice (lock deck, 14 us) | 400 s | | 76 s | tt: 10 674 time points, about 17 SC periods with the start; ff_hot: stops 0.65 us after enable |
 
-The block rows are the wall times of the runs inside the `signoff run` recorded in Results, with up to eight runs sharing the machine. The fll_top slice is the lock deck cut to 14 us and run by hand with ngspice at the default reltol, at tt and ff_hot, before the clock_gen fix; at roughly 20 s an SC period, the plan's 450-period lock run would take hours, which is why the loop rows are pending.
+The block rows are the wall times of the runs inside the `signoff run` recorded in Results, with up to eight runs sharing the machine. The fll_top slice is the lock deck cut to 14 us and run by hand with ngspice at the default reltol, at tt and ff_hot, with an earlier clock_gen; at roughly 20 s an SC period, the plan's 450-period lock run would take hours, which is why the loop rows are pending.
 
 ## Files
 

@@ -37,4 +37,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## clock_gen
 
 - **Too slow to simulate and over its current budget.** The first cut (226 MOS) needed chgtol=1e-16 to run and took about 11 s a TAP period on its own, and drew 2.40 uA at tt against 1.5 uA. It was rewritten with fewer devices and a wire load on every net.
+- **Dynamic counter nodes leak at 110 C.** A TSPC-style ripple counter lost its state at ff_hot (about 1.5 V/us of leakage), and HOLD ended after 7 periods. The counter now uses static master-slave toggle stages with weak keepers.
+- **Case-insensitive node names.** An inner node named c and the clock port C were one node to ngspice, which shorted the clock into the counter. The nodes were renamed.
+- **Still open: the transient stalls.** The cell stops with "timestep too small" 5.3 us into its bench at ff_hot, and inside the whole loop 0.5 to 0.75 us after enable at every corner. Slower gates, a 1 ns maximum step or chgtol=1e-16 get through, at a large CPU cost. The counter stages bring the failure back even when held in reset, and the named node (en, or an EN inverter output elsewhere) is not the cause.
 - **Delay element.** A long-channel PMOS used as the delay pulled its node 0.8 V below AVSS by charge injection, with a 2.5x spread over corners, and a minimum NAND on that slow ramp drew 3.7 uA of crowbar current.
