@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand, and each fault below was shown with its failing case. A second reading of the plan and the specification added the cases marked S1 to S3. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand, and each fault below was shown with its failing case. A second reading of the plan and the specification added the cases marked S1 to S3. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the run recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - hv tap logic and ring crowbar current on slow ring edges push the power to 22.7 to 25 uW.
      - moderate
      - Starved tap stage with a Schmitt trigger, minimum hv logic, budget of 1.5 uA for hv logic and 1.3 uA for the VCO.
-     - lock at tt, row analog_power; clock_gen and vco benches report their own current.
+     - Rows vco_current (1.26 uA, met) and clock_gen_current (2.19 uA, pending) at tt; analog_power waits for the lock bench.
    * - R11
      - A level-down trip near 0.2 of the ring swing pairs the 18 transitions (0.73 LSB rms), and 0.5 um rhigh adds 1/f noise.
      - moderate
@@ -81,4 +81,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ff at 110 C with AVDD at 3.0 V is never run, though the gm output ceiling is lowest there.
      - moderate
      - The VCO must reach f0 with VCTRL inside 0.6 to 1.4 V at every corner (row vco_f0_control), and the gm cell keeps its gain over that range.
-     - gm_ac at ff_hot with AVDD at 3.0 V (`make crossing-ff-low`): 84.6 dB at OUT = 0.6 V and 89.9 dB at 1.4 V. vco at the same crossing: VCTRL at f0 in the README.
+     - gm_ac at ff_hot with AVDD at 3.0 V (`make crossing-ff-low`): 84.6 dB at OUT = 0.6 V and 89.9 dB at 1.4 V. vco at the same crossing reached f0 at VCTRL = 0.81 V.

@@ -135,19 +135,12 @@ def test_missing_files_fail(tmp_path, capsys):
     assert fm.main(["lock", "--dir", str(tmp_path)]) == 1
 
 
-def test_garbled_params_fail(tmp_path):
+@pytest.mark.parametrize("name, line", [("fll_params.txt", "cap = 0.5p?\n"), ("fll_wave.txt", "1.0e-3 3.3\n")])
+def test_garbled_input_fails(tmp_path, name, line):
     time, clock = square([500e-9] * 200)
     write_run(tmp_path, time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12})
-    with open(tmp_path / "fll_params.txt", "a") as handle:
-        handle.write("cap = 0.5p?\n")
-    assert fm.main(["lock", "--dir", str(tmp_path)]) == 1
-
-
-def test_truncated_wave_fails(tmp_path):
-    time, clock = square([500e-9] * 200)
-    write_run(tmp_path, time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12})
-    with open(tmp_path / "fll_wave.txt", "a") as handle:
-        handle.write("1.0e-3 3.3\n")
+    with open(tmp_path / name, "a") as handle:
+        handle.write(line)
     assert fm.main(["lock", "--dir", str(tmp_path)]) == 1
 
 

@@ -25,7 +25,7 @@ The seven blocks exist as first-cut transistor circuits and are each simulated a
 
 ## Results
 
-Figures come from `signoff run signoff/tsense.toml` (the CI run of this revision, schematic level with estimated wire loads) unless the row says otherwise. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs).
+Figures come from `signoff run signoff/tsense.toml` run by `.ci/run` in a clean clone of commit 53d6251, whose circuits, benches and configuration are those of this revision (schematic level with estimated wire loads). That run ended SIGNOFF OPEN. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The main job runs the whole loop from enable at tt and prints the period, R·C, 
 
     make lock-tt
 
-It does not reach lock yet (see Status). The test command, which CI runs through `.ci/run`, checks the configurations, runs the unit tests of the measurement code and then `signoff run` on each configuration in signoff/:
+It does not reach lock yet (see Status). The crossing at ff, 110 C and AVDD = 3.0 V is recorded with `make crossing-ff-low`: gm_ac gave 87.8 dB at OUT = 1.1 V (84.6 dB at 0.6 V, 89.9 dB at 1.4 V) and the VCO reached f0 at VCTRL = 0.81 V. The test command, which CI runs through `.ci/run`, checks the configurations, runs the unit tests of the measurement code and then `signoff run` on each configuration in signoff/:
 
     make test
 
