@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand, and each fault below was shown with its failing case. A second reading of the plan and the specification added the cases marked S1 to S3. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the run recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The table lists the faults found in the plan before design work (R1 to R11) and in a second reading of the plan and the specification (S1 to S3). Each comes with the concrete case that shows it, worked by arithmetic on the plan, not by simulation. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the run recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
