@@ -23,6 +23,11 @@ RP1B p1bs ph1b 2k
 RP2 p2s ph2 2k
 RP2B p2bs ph2b 2k
 
+* SHUNT CAPACITOR ALONE
+* a separate bridge_cf, measured by AC at the ends and the middle of the VA range
+XCF cf_gate 0 bridge_cf
+VCF cf_gate 0 dc 1.65 ac 1
+
 .ic v(va)={vdd/2} v(vb)={vdd/2}
 
 .control
@@ -33,7 +38,22 @@ let rc = rdc*cap
 set rdcv = "$&rdc"
 set capv = "$&cap"
 set rcv = "$&rc"
+
 alterparam tper = $&rc
+
+alter VCF dc=1.2
+ac lin 1 100k 100k
+let cf = -imag(i(VCF))/(2*pi*frequency)
+set cf1v = "$&cf"
+alter VCF dc=1.65
+ac lin 1 100k 100k
+let cf = -imag(i(VCF))/(2*pi*frequency)
+set cf2v = "$&cf"
+alter VCF dc=2.1
+ac lin 1 100k 100k
+let cf = -imag(i(VCF))/(2*pi*frequency)
+set cf3v = "$&cf"
+
 reset
 tran 1n 140u 80u
 let rdc = $rdcv
@@ -51,11 +71,22 @@ let rc_ns = rc*1e9
 let ceff_ff = ceff*1e15
 let c_ff = cap*1e15
 let ceff_error_pct = (ceff/cap - 1)*100
+let cf_over_c_1v2 = $cf1v/cap
+let cf_over_c_1v65 = $cf2v/cap
+let cf_over_c_2v1 = $cf3v/cap
+compose cf_all values $cf1v $cf2v $cf3v
+let cf_over_c_min = vecmin(cf_all)/cap
+let cf_min_pf = cf_over_c_min*cap*1e12
 let va_minus_vb_mv = (vaavg - vbavg)*1e3
 echo "rc_ns = $&rc_ns"
 echo "c_ff = $&c_ff"
 echo "ceff_ff = $&ceff_ff"
 echo "ceff_error_pct = $&ceff_error_pct"
 echo "va_minus_vb_mv = $&va_minus_vb_mv"
+echo "cf_min_pf = $&cf_min_pf"
+echo "cf_over_c_1v2 = $&cf_over_c_1v2"
+echo "cf_over_c_1v65 = $&cf_over_c_1v65"
+echo "cf_over_c_2v1 = $&cf_over_c_2v1"
+echo "cf_over_c_min = $&cf_over_c_min"
 .endc
 .end

@@ -1,3 +1,10 @@
+.subckt bridge_cf VA AVSS
+* 34.8 pF in inversion at tt (69 to 72 C over VA 1.2 to 2.1 V), and 60.8 C at
+* ss_cold, where C is 10% larger (cap wcs) and the MOS capacitor 3% smaller.
+* No larger, because R*Cf is the loop's settling envelope
+XM AVSS VA AVSS AVSS sg13_hv_nmos w=104u l=20u m=4
+.ends
+
 .subckt bridge AVDD AVSS EN PH1 PH1B PH2 PH2B VA VB rscale=1
 
 * ENABLE
@@ -14,8 +21,8 @@ XMSWB TOPB ENB AVDD AVDD sg13_hv_pmos w=2u l=0.4u
 XR TOPR VA AVSS rhigh w=2u l={1412u*rscale}
 
 * SHUNT CAPACITOR
-* Cf about 43 pF in inversion over VA 1.2 to 2.1 V, above 60 C at cap wcs
-XCF AVSS VA AVSS AVSS sg13_hv_nmos w=100u l=20u m=5
+* Cf is a cell of its own, so that bridge_ceff measures this very device
+XCF VA AVSS bridge_cf
 
 * SWITCHED CAPACITOR
 * one cap_cmim with its bottom plate on AVSS
@@ -42,3 +49,4 @@ CWENB ENB AVSS 1f
 CWTOPR TOPR AVSS 1f
 CWTOPB TOPB AVSS 1f
 .ends
+

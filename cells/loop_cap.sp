@@ -5,8 +5,12 @@ XMENP ENB EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XMENN ENB EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * CLPF
-* 0.6 nF as hv PMOS capacitors to AVDD, inverted over the whole VLPF range
-XCLPF AVDD VLPF AVDD AVDD sg13_hv_pmos w=100u l=20u m=68
+* 450 pF of hv PMOS to AVDD, inverted over the whole VLPF range, under 150 pF
+* of cap_cmim on the same footprint, about 0.11 mm2 for the stack. The cmim
+* corner spread runs against the MOS one, so the sum stays near 600 pF
+XCLPF AVDD VLPF AVDD AVDD sg13_hv_pmos w=100u l=20u m=51
+* 70 um tiles stay under the 5625 um2 limit of one MIM; bottom plate on AVDD
+XCMIM VLPF AVDD cap_cmim w=70u l=70u m=20
 
 * DISCHARGE WHILE DISABLED
 * VLPF would otherwise drift on leakage while EN is low and end HOLD too early
@@ -22,8 +26,10 @@ XMBOFF PB HOLD AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 * FOLLOWER
 * single stage, VLPF is its output, CLPF is the compensation
 XMT TAIL PB AVDD AVDD sg13_hv_pmos w=64u l=2u
-XMI1 DN VSTART TAIL AVDD sg13_hv_pmos w=20u l=2u
-XMI2 VLPF VLPF TAIL AVDD sg13_hv_pmos w=20u l=2u
+* wide short pair, so the linear end of the precharge is short against the slew
+XMI1 DN VSTART TAIL AVDD sg13_hv_pmos w=100u l=1u
+XMI2 VLPF VLPF TAIL AVDD sg13_hv_pmos w=100u l=1u
+* long mirror keeps the systematic offset near 1 mV
 XMN3 DN DN AVSS AVSS sg13_hv_nmos w=8u l=4u
 XMN4 VLPF DN AVSS AVSS sg13_hv_nmos w=8u l=4u
 XMNOFF DN HOLDB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
