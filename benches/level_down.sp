@@ -8,15 +8,34 @@ VDV dvdd 0 {dvdd}
 VEN en_src 0 pwl(0 0 100n 0 105n {vdd})
 REN en_src en 1k
 CEN en 0 10f
-VC vctrl_src 0 0.9
+* VCTRL for f0 with the ring routes of fll_top, 3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot
+VC vctrl_src 0 {vdd < 3.15 ? 0.96 : (vdd > 3.45 ? 0.9 : 0.925)}
 RC vctrl_src vctrl 10k
 CC vctrl 0 1p
 
 * RING AND DUT
 XVCO avdd 0 en vctrl p0 p1 p2 p3 p4 p5 p6 p7 p8 vco
-XTAPN tapn p0 0 0 sg13_hv_nmos w=0.3u l=0.45u
-XTAPP tapn p0 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
-CTAP tapn 0 1f
+
+* RING ROUTES
+* about 40 um from each ring node to level_down, as in fll_top
+CWP0 p0 0 4f
+CWP1 p1 0 4f
+CWP2 p2 0 4f
+CWP3 p3 0 4f
+CWP4 p4 0 4f
+CWP5 p5 0 4f
+CWP6 p6 0 4f
+CWP7 p7 0 4f
+CWP8 p8 0 4f
+
+* CLOCK_GEN TAP INPUTS
+XTAPAN tapa p0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+XTAPAP tapa p0 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+CTAPA tapa 0 1f
+XTAPBN tapb p2 0 0 sg13_hv_nmos w=0.3u l=0.45u
+XTAPBP tapb p2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+CTAPB tapb 0 1f
+
 XDUT dvdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 level_down
 
 * COUNTER INPUT LOADS
@@ -31,13 +50,25 @@ XFF6 ph6 dvdd 0 counter_load
 XFF7 ph7 dvdd 0 counter_load
 XFF8 ph8 dvdd 0 counter_load
 
-.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) i(VDV)
-.tran 5n 4.3u
+.save v(dvdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) i(VDV)
+.tran 5n 4.6u
 .control
 run
-meas tran idvdd avg i(VDV) from=3u to=4.3u
+
+* DVDD CURRENT
+* averaged over one whole period of PH0 from 2.5 us, the start time of the spacing post
+let dhalf = v(dvdd)[0]/2
+meas tran t_first when v(ph0)=$&dhalf rise=1 td=2.5u
+meas tran t_next when v(ph0)=$&dhalf rise=2 td=2.5u
+meas tran idvdd avg i(VDV) from=$&t_first to=$&t_next
 let dvdd_ua = -idvdd*1e6
 echo "dvdd_ua = $&dvdd_ua"
+
+* DVDD CURRENT WITH THE RING STOPPED
+* EN is low until 100 ns, which holds IN0 and IN8 both high
+meas tran iidle avg i(VDV) from=20n to=90n
+let dvdd_idle_ua = -iidle*1e6
+echo "dvdd_idle_ua = $&dvdd_idle_ua"
 linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8)
 .endc

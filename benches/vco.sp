@@ -12,7 +12,16 @@ REN en_src en 1k
 CEN en 0 10f  ; EN route to the bias block
 VC vctrl_src 0 dc 1.0
 RC vctrl_src vctrl 10k
+RSTART vstart vctrl 1e12  ; set to 10k and RC to 1e12 for the VSTART run
 CC vctrl 0 1p
+
+* BIAS
+* The bias block is enabled from the start and guided to its running point, so
+* VSTART is settled when the ring is enabled.
+VENB enb_src 0 {vdd}
+RENB enb_src enb 1k
+XBIAS avdd 0 enb vbp vbn vstart ready bias
+.nodeset v(vbp)={vdd-0.8} v(vbn)=0.64 v(xbias.kick)=0
 
 XDUT avdd_vco 0 en vctrl p0 p1 p2 p3 p4 p5 p6 p7 p8 vco
 
@@ -33,8 +42,9 @@ XL6 p6 dvdd ph6 unit_input
 XL7 p7 dvdd ph7 unit_input
 XL8 p8 dvdd ph8 unit_input
 
-* CLOCK_GEN TAP INPUT ON AVDD
-XTAP p0 avdd tap_out unit_input
+* CLOCK_GEN TAP INPUTS ON AVDD
+XTAPA p0 avdd tapa_out unit_input
+XTAPB p2 avdd tapb_out unit_input
 
 * R*C REFERENCE
 * The transducer and the switched capacitor are simulated at the corner, so f0
@@ -44,7 +54,7 @@ XRREF rref 0 0 rhigh w=2u l=1412u  ; 1.00 MOhm at tt
 VCREF cref 0 pwl(0 0 1u 1)
 XCREF cref 0 cap_cmim w=18.2u l=18.2u  ; 0.500 pF at tt
 
-.save v(avdd) v(en) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
+.save v(avdd) v(en) v(vstart) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
 + i(vamp) i(vrref) i(vcref)
 
 .control
@@ -52,16 +62,17 @@ set noaskquit
 
 * RUN LIST
 * Runs 0 to 4 sweep VCTRL from high to low, each stop time set from the frequency
-* before it. Run 5 is at the VCTRL found for f0. The bias settles within 0.1% of
-* the final period by 3.5 us, so every measurement starts there.
-let vlist = vector(6)
+* before it. Run 5 is at the VCTRL found for f0, and run 6 takes VCTRL from the
+* bias block's VSTART. The ring settles within 0.1% of the final period by
+* 3.5 us, so every measurement starts there.
+let vlist = vector(7)
 let vlist[0] = 1.4
 let vlist[1] = 1.2
 let vlist[2] = 1.0
 let vlist[3] = 0.8
 let vlist[4] = 0.6
-let flist = vector(6)*0
-let ilist = vector(6)*0
+let flist = vector(7)*0
+let ilist = vector(7)*0
 let tsettle = 3.5e-6
 let tstop = 5e-6
 let f0 = 0
@@ -77,10 +88,16 @@ let attempt = 0
 let vhalf = 0
 let p_idle = vector(9)*0
 let spacing = vector(18)*0
+let vstart_v = 0
+let vstart_freq_error_pct = 100
 let index = 0
-while index < 6
+while index < 7
   let vnow = vlist[index]
   alter vc dc = $&vnow
+  if index = 6
+    alter rc = 1e12
+    alter rstart = 10k
+  end
 * Steps above 1 ns stop with 'timestep too small' in the fast ring start after EN.
   tran 1n $&tstop 0 1n
   let vhalf = v(avdd)[0]/2
@@ -185,6 +202,14 @@ while index < 6
     end
   end
 
+  if index = 6
+    meas tran vstart_avg avg v(vstart) from=1u to=$&tsettle
+    let vstart_v = vstart_avg
+    if flist[6] > 0
+      let vstart_freq_error_pct = (flist[6]/f0 - 1)*100
+    end
+  end
+
   if index = 4
     let n = 0
     let bracket = -1
@@ -259,6 +284,8 @@ echo "edge_spread_pct = $&edge_spread_pct"
 echo "duty_pct = $&duty_pct"
 echo "idle_na = $&idle_na"
 echo "start_us = $&start_us"
+echo "vstart_v = $&vstart_v"
+echo "vstart_freq_error_pct = $&vstart_freq_error_pct"
 print vlist f_mhz supply_sweep_ua
 print p_idle
 print spacing

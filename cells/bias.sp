@@ -45,11 +45,12 @@ XMROP READY READYB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XMRON READY READYB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * VSTART REPLICA
-* copy of the VCO input device; VGS falls and the PTAT drop on rppd rises with
-* temperature, which holds VSTART near the 0.9 V the VCO needs for f0
-XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
-XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=4u
-XRV VR AVSS AVSS rppd w=0.5u l=3900u
+* copy of the VCO input device on a share of the reference current; VGS falls
+* and the PTAT drop on rppd rises with temperature, which follows the VCTRL the
+* VCO needs for f0 over the corners
+XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=0.7u l=4u  ; about 70 nA at tt
+XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=4u  ; same as the VCO input device
+XRV VR AVSS AVSS rppd w=0.5u l=5100u  ; PTAT share of VSTART, fitted with XMVP over the corners
 
 * WIRE LOADS
 * about 10 um of route at 0.1 fF/um on each inner net

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from fll_measure import MeasureError, read_wave, rising_edges  # noqa: E402
+from fll_measure import MeasureError, print_figures, read_wave, rising_edges  # noqa: E402
 
 
 def crossings(time, signal, threshold):
@@ -57,8 +57,7 @@ def main(argv=None):
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"phase_spacing: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
