@@ -1,31 +1,38 @@
 clock_gen testbench
 
-* TAP period follows f0 of the corner, picked from the supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot)
+* ring period of the corner, picked from the supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot)
 .param tper = {vdd < 3.15 ? 769n : (vdd > 3.45 ? 278n : 500n)}
-.param tready = 3u
-.param tdrop = {tready + 74*tper}
-.param trestart = {tdrop + 4*tper}
-.param tstop = {trestart + 67*tper}
+.param ten = 1u
+.param tdrop = 66u
+.param trestart = {tdrop + 1u}
+.param tstop = 125u
 
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear klu
 
-* SUPPLY AND CONTROLS
-VDD AVDD 0 {vdd}
-VEN ensrc 0 PWL(0 0 1u 0 1.005u {vdd})
-REN ensrc EN 10k
-VRDY rdysrc 0 PWL(0 0 {tready} 0 {tready+5n} {vdd} {tdrop} {vdd} {tdrop+5n} 0 {trestart} 0 {trestart+5n} {vdd})
-RRDY rdysrc READY 10k
+* SUPPLY AND ENABLE
+* AVDD rises in 0.2 us, EN rises at ten, and EN drops for 1 us at tdrop,
+* which clears READY and restarts the timer
+VDD AVDD 0 PWL(0 0 0.2u {vdd})
+VCG AVDD AVDD_CG 0   ; clock_gen current
+VEN ensrc 0 PWL(0 0 {ten} 0 {ten+5n} {vdd} {tdrop} {vdd} {tdrop+5n} 0 {trestart} 0 {trestart+5n} {vdd})
+REN ensrc EN 1k
+
+XBIAS AVDD 0 EN VBP VBN VSTART READY bias
 
 * RING TAP STAND-IN
-* 25% ramps and 25% flats, through the output resistance of a ring stage
-VTAP tapsrc 0 PULSE(0 {vdd} 0 {tper/4} {tper/4} {tper/4} {tper})
-RTAP tapsrc TAP 50k
-CTAP TAP 0 2f   ; wire to the tap
+* 25% ramps and 25% flats through the output resistance of a ring stage. Both
+* taps sit high until the ring starts, as P0 and P2 do while the VCO is off.
+VTA tapa_src 0 PULSE({vdd} 0 {ten+0.2u} {tper/4} {tper/4} {tper/4} {tper})
+VTB tapb_src 0 PULSE({vdd} 0 {ten+0.2u+tper/9} {tper/4} {tper/4} {tper/4} {tper})
+RTA tapa_src TAPA 50k
+RTB tapb_src TAPB 50k
+CTA TAPA 0 2f   ; tap route
+CTB TAPB 0 2f
 
-XDUT AVDD 0 EN READY TAP PH1 PH1B PH2 PH2B CK CKB HOLD HOLDB clock_gen
+XDUT AVDD_CG 0 EN READY VBN TAPA TAPB PH1 PH1B PH2 PH2B CK CKB HOLD HOLDB clock_gen
 
 * LOADS
-CPH1 PH1 0 15f    ; bridge switch gates
+CPH1 PH1 0 15f    ; bridge switch gates and route
 CPH1B PH1B 0 15f
 CPH2 PH2 0 15f
 CPH2B PH2B 0 15f
@@ -34,101 +41,118 @@ CCKB CKB 0 20f
 CH HOLD 0 20f     ; gm output and loop_cap follower switches
 CHB HOLDB 0 20f
 
-.tran 5n {tstop}
+* SUPPLY RAMP WITH EN TIED HIGH
+* AVDD2 ramps in 10 us, EN2 follows it through 1 kOhm, and the timer node
+* starts full as if it had expired before the supply dipped
+VDD2 avdd2_src 0 PWL(0 0 10u {vdd})
+RDD2 avdd2_src AVDD2 1
+REN2 AVDD2 EN2 1k
+XBIAS2 AVDD2 0 EN2 VBP2 VBN2 VSTART2 READY2 bias
+RTA2 tapa_src TAPA2 50k
+RTB2 tapb_src TAPB2 50k
+CTA2 TAPA2 0 2f
+CTB2 TAPB2 0 2f
+XDUT2 AVDD2 0 EN2 READY2 VBN2 TAPA2 TAPB2 PH1_2 PH1B_2 PH2_2 PH2B_2 CK_2 CKB_2 HOLD2 HOLDB2 clock_gen
+CPH1_2 PH1_2 0 15f
+CPH1B_2 PH1B_2 0 15f
+CPH2_2 PH2_2 0 15f
+CPH2B_2 PH2B_2 0 15f
+CCK_2 CK_2 0 20f
+CCKB_2 CKB_2 0 20f
+CH2 HOLD2 0 20f
+CHB2 HOLDB2 0 20f
+.ic v(xdut2.tmr)={vdd}
+
+.tran 2n {tstop} 0 1n uic
 
 .control
-save i(vdd) v(AVDD) v(tapsrc) v(READY) v(PH1) v(PH1B) v(PH2) v(PH2B) v(CK) v(CKB) v(HOLD) v(HOLDB)
+save i(vcg) v(tapa_src) v(READY) v(PH1) v(PH2) v(CK) v(CKB) v(HOLD) v(READY2) v(HOLD2) v(AVDD2)
 run
 
-let vd = v(AVDD)[0]
-let tapn = v(tapsrc)/vd
-let rdyn = v(READY)/vd
-let p1 = v(PH1)/vd
-let p1b = v(PH1B)/vd
-let p2 = v(PH2)/vd
-let p2b = v(PH2B)/vd
-let ckn = v(CK)/vd
-let ckbn = v(CKB)/vd
-let hn = v(HOLD)/vd
-let iavdd = -i(vdd)
-
-meas tran ta when tapn=0.5 rise=20
-meas tran tb when tapn=0.5 rise=30
+let vd = v(READY)[length(v(READY))-1]
+let half = vd/2
+let icg = i(vcg)
+meas tran ta when v(tapa_src)=$&half fall=20
+meas tran tb when v(tapa_src)=$&half fall=30
 let tp = (tb - ta)/10
 
-* idle
-meas tran iidle avg iavdd from=0.3u to=0.95u
+* idle with EN low
+meas tran iidle avg icg from=0.3u to=0.95u
 let idle_na = iidle*1e9
 echo "idle_na = $&idle_na"
 
-* start count
-meas tran tr1 when rdyn=0.5 rise=1
-meas tran th1 when hn=0.5 fall=1
-meas tran tr2 when rdyn=0.5 rise=2
-meas tran th2 when hn=0.5 fall=2
-let hold_periods = (th1 - tr1)/tp
-let hold_restart_periods = (th2 - tr2)/tp
-echo "hold_periods = $&hold_periods"
-echo "hold_restart_periods = $&hold_restart_periods"
+* hold time after READY
+meas tran tr1 when v(READY)=$&half rise=1
+meas tran th1 when v(HOLD)=$&half fall=1
+meas tran tr2 when v(READY)=$&half rise=2
+meas tran th2 when v(HOLD)=$&half fall=2
+let hold_us = (th1 - tr1)*1e6
+let hold_restart_us = (th2 - tr2)*1e6
+echo "hold_us = $&hold_us"
+echo "hold_restart_us = $&hold_restart_us"
 
-* supply over eight whole periods after HOLD fell
-let ts = (floor(th1/tp) + 2)*tp
+* supply ramp, HOLD must be high when READY2 rises and fall once after it
+meas tran tr3 when v(READY2)=$&half rise=1
+meas tran hold2_at_ready find v(HOLD2) at=$&tr3
+meas tran th3 when v(HOLD2)=$&half fall=1 td=$&tr3
+let hold_ramp_us = (th3 - tr3)*1e6
+if hold2_at_ready < half
+  let hold_ramp_us = 0
+end
+echo "hold_ramp_us = $&hold_ramp_us"
+
+* supply over eight whole periods, from the first PH1 rise 2 us after HOLD fell
+let t0 = th1 + 2u
+meas tran ts when v(PH1)=$&half rise=1 td=$&t0
 let te = ts + 8*tp
-meas tran irun avg iavdd from=$&ts to=$&te
+meas tran irun avg icg from=$&ts to=$&te
 let supply_ua = irun*1e6
 echo "supply_ua = $&supply_ua"
 
-* phases, from the first period after EN to the end
-let tend = time[length(time)-1]
-let nph = floor((tend - 1.5u)/tp) - 3
+* phases over twelve periods after HOLD
 let gapmin = 1
-let skewmax = 0
-let k = 1
-while k <= nph
-  meas tran f1 when p1=0.5 fall=$&k
-  meas tran f2 when p2=0.5 fall=$&k
-  let t1 = f1 - 5n
-  let t2 = f2 - 5n
-  meas tran r2 when p2=0.5 rise=1 td=$&f1
-  meas tran r1 when p1=0.5 rise=1 td=$&f2
-  meas tran r1b when p1b=0.5 rise=1 td=$&t1
-  meas tran r2b when p2b=0.5 rise=1 td=$&t2
-  let t3 = r1 - 5n
-  let t4 = r2 - 5n
-  meas tran f1b when p1b=0.5 fall=1 td=$&t3
-  meas tran f2b when p2b=0.5 fall=1 td=$&t4
+let h1 = 0
+let h2 = 0
+let k = 0
+while k < 12
+  let tk = ts + k*tp
+  meas tran r1 when v(PH1)=$&half rise=1 td=$&tk
+  meas tran f1 when v(PH1)=$&half fall=1 td=$&r1
+  meas tran r2 when v(PH2)=$&half rise=1 td=$&f1
+  meas tran f2 when v(PH2)=$&half fall=1 td=$&r2
+  meas tran r1n when v(PH1)=$&half rise=1 td=$&f2
   let gapmin = min(gapmin, r2 - f1)
-  let gapmin = min(gapmin, r1 - f2)
-  let skewmax = max(skewmax, abs(r1b - f1))
-  let skewmax = max(skewmax, abs(f1b - r1))
-  let skewmax = max(skewmax, abs(r2b - f2))
-  let skewmax = max(skewmax, abs(f2b - r2))
+  let gapmin = min(gapmin, r1n - f2)
+  let h1 = h1 + (f1 - r1)
+  let h2 = h2 + (f2 - r2)
   let k = k + 1
 end
 let nonoverlap_min_ns = gapmin*1e9
-let ph_skew_max_ns = skewmax*1e9
+let ph1_duty_pct = 100*h1/(12*tp)
+let ph2_duty_pct = 100*h2/(12*tp)
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
-echo "ph_skew_max_ns = $&ph_skew_max_ns"
+echo "ph1_duty_pct = $&ph1_duty_pct"
+echo "ph2_duty_pct = $&ph2_duty_pct"
 
-* chopper clocks
-meas tran c2 when ckn=0.5 rise=2
-meas tran c3 when ckn=0.5 rise=3
-let ck_ratio = (c3 - c2)/tp
-echo "ck_ratio = $&ck_ratio"
-let nck = floor((tend - tr1)/(8*tp)) - 2
+* chopper clocks, break-before-make over four changes after HOLD
+meas tran c1 when v(CK)=$&half rise=1 td=$&ts
+meas tran c2 when v(CK)=$&half rise=2 td=$&ts
+let ck_period_ratio = (c2 - c1)/tp
+echo "ck_period_ratio = $&ck_period_ratio"
 let ckgap = 1
-let k = 1
-while k <= nck
-  meas tran kf when ckn=0.5 fall=$&k
-  meas tran kbf when ckbn=0.5 fall=$&k
-  meas tran kbr when ckbn=0.5 rise=1 td=$&kf
-  meas tran kr when ckn=0.5 rise=1 td=$&kbf
+let k = 0
+while k < 2
+  let tk = ts + k*8*tp
+  meas tran kf when v(CK)=$&half fall=1 td=$&tk
+  meas tran kbr when v(CKB)=$&half rise=1 td=$&kf
+  meas tran kbf when v(CKB)=$&half fall=1 td=$&kbr
+  meas tran kr when v(CK)=$&half rise=1 td=$&kbf
   let ckgap = min(ckgap, kbr - kf)
   let ckgap = min(ckgap, kr - kbf)
   let k = k + 1
 end
-let ck_gap_min_ns = ckgap*1e9
-echo "ck_gap_min_ns = $&ck_gap_min_ns"
+let ck_gap_ns = ckgap*1e9
+echo "ck_gap_ns = $&ck_gap_ns"
 .endc
 
 .end

@@ -1,165 +1,181 @@
-* LOGIC PRIMITIVES
-* Every net, stack nodes included, carries 1 fF of estimated wire (about 10 um
-* of route at 0.1 fF/um). The PSP hv models stop with a timestep too small on
-* nets that only drive gates and have no wire load.
-.subckt clock_gen_inv IN OUT AVDD AVSS
-XP OUT IN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XN OUT IN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
-.ends
-
-* keeper, about 2 uA at full gate drive
-.subckt clock_gen_weak IN OUT AVDD AVSS
-XP OUT IN AVDD AVDD sg13_hv_pmos w=0.3u l=4u   ; L=4u so any writer wins
-XN OUT IN AVSS AVSS sg13_hv_nmos w=0.3u l=4u   ; L=4u so any writer wins
-.ends
-
-.subckt clock_gen_nand2 A B OUT AVDD AVSS
-XPA OUT A AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XPB OUT B AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XNA OUT A mid AVSS sg13_hv_nmos w=0.3u l=0.45u
-XNB mid B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
-Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
-.ends
-
-* NOR whose inputs B and C carry the same signal, C delayed. B alone drives
-* the pull-down and C alone the pull-up, so OUT falls as soon as B rises and
-* rises only after C has fallen.
-.subckt clock_gen_nor2d A B C OUT AVDD AVSS
-XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XPC OUT C mid AVDD sg13_hv_pmos w=0.3u l=0.4u
-XNA OUT A AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XNB OUT B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
-Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
-.ends
-
-* NOR with a slow pull-up, so that OUT rises well after the other input fell
-.subckt clock_gen_nor2s A B OUT AVDD AVSS
-XPA mid A AVDD AVDD sg13_hv_pmos w=0.3u l=5u    ; L sets the break-before-make gap
-XPB OUT B mid AVDD sg13_hv_pmos w=0.3u l=5u     ; L sets the break-before-make gap
-XNA OUT A AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XNB OUT B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-Cw_mid mid AVSS 1f   ; 10 um at 0.1 fF/um
-Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
-.ends
-
-* GAP DELAY
-* OUT follows IN and falls late. The first inverter charges U through a long
-* pull-up, and the second one has a weak pull-up, so U ramps slowly without
-* a large crowbar current and OUT still falls with a sharp edge.
-.subckt clock_gen_delay IN OUT AVDD AVSS
-XP1 u IN AVDD AVDD sg13_hv_pmos w=0.3u l=16u    ; L sets the non-overlap gap
-XN1 u IN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XP2 OUT u AVDD AVDD sg13_hv_pmos w=0.3u l=8u    ; weak, limits crowbar on slow U
-XN2 OUT u AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-Cw_u u AVSS 1f       ; 10 um at 0.1 fF/um
-Cw_out OUT AVSS 1f   ; 10 um at 0.1 fF/um
-.ends
+* NODE CAPACITORS
+* Every net of this cell carries a 4 fF cap_cmim beside its 1 fF route, so a
+* latch or a boosted stage regenerates no faster than a few ns. The PSP models
+* have no Newton voltage limiting, and with bare 1 fF nets one iterate at a
+* regenerating node ran away at a 1 ns time step and stopped the loop run.
 
 * TOGGLE STAGE
-* Static master-slave stage from clocked inverters, Q inverts on every rising
-* edge of CLK. The slave takes the master node directly, so no data path runs
-* through both latches while CLK and CLKB overlap. RST pulls the master node
-* low and needs CLK high, which every stage has while the counter is reset.
-.subckt clock_gen_tff CLK CLKB Q QB RST AVDD AVSS
-XMP1 ma CLK AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XMP2 m Q ma AVDD sg13_hv_pmos w=0.3u l=0.4u
-XMN2 m Q mb AVSS sg13_hv_nmos w=0.3u l=0.45u
-XMN1 mb CLKB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XMR m RST AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XMI m mn AVDD AVSS clock_gen_inv
-XMK mn m AVDD AVSS clock_gen_weak
-XSP1 sa CLKB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XSP2 QB m sa AVDD sg13_hv_pmos w=0.3u l=0.4u
-XSN2 QB m sb AVSS sg13_hv_nmos w=0.3u l=0.45u
-XSN1 sb CLK AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XSI QB Q AVDD AVSS clock_gen_inv
-XSK Q QB AVDD AVSS clock_gen_weak
-Cw_ma ma AVSS 1f   ; 10 um at 0.1 fF/um
-Cw_m m AVSS 1f
-Cw_mb mb AVSS 1f
-Cw_sa sa AVSS 1f
+* Master-slave stage with transmission gates, Q inverts when the slave opens.
+* MAN opens the master and SLN the slave, each with its complement. Each
+* stage after the first is clocked by QB and Q of the one before, and QB
+* switches first, so the two gates overlap by one inverter delay at most,
+* far less than the loop delay through three inverters. The storage
+* inverters and keepers are long: the stage regenerates slowly, so its
+* storage nodes never run ahead of the time step (see NODE CAPACITORS).
+.subckt clock_gen_toggle SLN SLNB MAN MANB Q QB AVDD AVSS
+XMTN m MAN Q AVSS sg13_hv_nmos w=0.3u l=0.45u
+XMTP m MANB Q AVDD sg13_hv_pmos w=0.3u l=0.4u
+XMIP mk m AVDD AVDD sg13_hv_pmos w=0.3u l=2u     ; slow storage inverter
+XMIN mk m AVSS AVSS sg13_hv_nmos w=0.3u l=2u
+XMKP m mk AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; keeper against leakage only
+XMKN m mk AVSS AVSS sg13_hv_nmos w=0.3u l=8u
+XSTN s SLN mk AVSS sg13_hv_nmos w=0.3u l=0.45u
+XSTP s SLNB mk AVDD sg13_hv_pmos w=0.3u l=0.4u
+XSIP QB s AVDD AVDD sg13_hv_pmos w=0.3u l=2u     ; slow storage inverter
+XSIN QB s AVSS AVSS sg13_hv_nmos w=0.3u l=2u
+XSKP s QB AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; keeper against leakage only
+XSKN s QB AVSS AVSS sg13_hv_nmos w=0.3u l=8u
+XOP Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XON Q QB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_m m AVSS 1f   ; 10 um at 0.1 fF/um
+XCn_m m AVSS cap_cmim w=1.6u l=1.6u
+Cw_mk mk AVSS 1f
+XCn_mk mk AVSS cap_cmim w=1.6u l=1.6u
+Cw_s s AVSS 1f
+XCn_s s AVSS cap_cmim w=1.6u l=1.6u
 Cw_qb QB AVSS 1f
-Cw_sb sb AVSS 1f
+XCn_qb QB AVSS cap_cmim w=1.6u l=1.6u
+Cw_q Q AVSS 1f
+XCn_q Q AVSS cap_cmim w=1.6u l=1.6u
 .ends
 
-.subckt clock_gen AVDD AVSS EN READY TAP PH1 PH1B PH2 PH2B CK CKB HOLD HOLDB
+.subckt clock_gen AVDD AVSS EN READY VBN TAPA TAPB PH1 PH1B PH2 PH2B CK CKB HOLD HOLDB
 
 * INPUT WIRES
 Cw_en EN AVSS 1f       ; 10 um at 0.1 fF/um
-Cw_ready READY AVSS 1f ; 10 um at 0.1 fF/um
+XCn_en EN AVSS cap_cmim w=1.6u l=1.6u
+Cw_ready READY AVSS 1f
+XCn_ready READY AVSS cap_cmim w=1.6u l=1.6u
+Cw_vbn VBN AVSS 1f
+XCn_vbn VBN AVSS cap_cmim w=1.6u l=1.6u
 
-* TAP STAGE
-* One unit input on TAP, starved on both sides to about 0.6 uA. The stage has
-* no hysteresis. The ring node ramps monotonically in 20 to 60 ns, so X makes
-* a single transition, and a regenerative snap at this node stopped the
-* whole-loop transient with a timestep too small.
-XPI x TAP pu AVDD sg13_hv_pmos w=0.3u l=0.4u      ; unit input
-XNI x TAP pd AVSS sg13_hv_nmos w=0.3u l=0.45u     ; unit input
-XPS pu AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=40u   ; starve, crowbar on the ring ramp
-XNS pd EN AVSS AVSS sg13_hv_nmos w=0.3u l=40u     ; starve, crowbar on the ring ramp
-XPE x EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u     ; X high while disabled
-Cw_x x AVSS 1f     ; 10 um at 0.1 fF/um
-Cw_pu pu AVSS 1f
-Cw_pd pd AVSS 1f
-
-* second stage starved as well, since X moves at about 0.1 V/ns
-XP2I y x qu AVDD sg13_hv_pmos w=0.3u l=0.4u
-XN2I y x qd AVSS sg13_hv_nmos w=0.3u l=0.45u
-XP2S qu AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=8u   ; starve, crowbar on slow X
-XN2S qd AVDD AVSS AVSS sg13_hv_nmos w=0.3u l=8u   ; starve, crowbar on slow X
-Cw_y y AVSS 1f     ; 10 um at 0.1 fF/um
-Cw_qu qu AVSS 1f
-Cw_qd qd AVSS 1f
-XIyb y yb AVDD AVSS clock_gen_inv
-
-* NON-OVERLAP
-Xn1 y PH2 d2 PH1 AVDD AVSS clock_gen_nor2d
-Xn2 yb PH1 d1 PH2 AVDD AVSS clock_gen_nor2d
-XI1b PH1 PH1B AVDD AVSS clock_gen_inv
-XI2b PH2 PH2B AVDD AVSS clock_gen_inv
-XD1 PH1 d1 AVDD AVSS clock_gen_delay
-XD2 PH2 d2 AVDD AVSS clock_gen_delay
+* BIAS
+* VBN is zero while EN is low, so every current source below is off then
+XBN vbp VBN AVSS AVSS sg13_hv_nmos w=0.3u l=4u    ; about 40 nA, sets the PMOS gate
+XBP vbp vbp AVDD AVDD sg13_hv_pmos w=0.3u l=4u
+Cw_vbp vbp AVSS 1f
+XCn_vbp vbp AVSS cap_cmim w=1.6u l=1.6u
 
 * RESET
-Xrst EN READY rst AVDD AVSS clock_gen_nand2
-XIrst rst rstb AVDD AVSS clock_gen_inv
+* rst is high while EN or READY is low
+XRP1 rst EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XRP2 rst READY AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XRN1 rst EN rn AVSS sg13_hv_nmos w=0.3u l=0.45u
+XRN2 rn READY AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_rst rst AVSS 1f
+XCn_rst rst AVSS cap_cmim w=1.6u l=1.6u
+Cw_rn rn AVSS 1f
+XCn_rn rn AVSS cap_cmim w=1.6u l=1.6u
 
-* COUNTER
-* Ripple up-counter, zero at reset, stepped on PH1 rising. The first clock is
-* held high during reset like the others. q5 rises on the 32nd edge and falls
-* on the 64th.
-Xc0 PH1B rstb ck0 AVDD AVSS clock_gen_nand2
-Xc0b ck0 ck0b AVDD AVSS clock_gen_inv
-Xq0 ck0 ck0b q0 q0b rst AVDD AVSS clock_gen_tff
-Xq1 q0b q0 q1 q1b rst AVDD AVSS clock_gen_tff
-Xq2 q1b q1 q2 q2b rst AVDD AVSS clock_gen_tff
-Xq3 q2b q2 q3 q3b rst AVDD AVSS clock_gen_tff
-Xq4 q3b q3 q4 q4b rst AVDD AVSS clock_gen_tff
-Xq5 q4b q4 q5 q5b rst AVDD AVSS clock_gen_tff
+* TAP STAGES
+* One unit inverter gate on each tap, starved at both rails, so the crowbar
+* current on the slow ring edge stays at the starve current. The boost beside
+* each starver is switched on by y once x has moved and latches the stage, so
+* x settles quickly at the end of the edge. Both stages trip at the same
+* points, so their offset drops out of the gap.
+XPSA pua vbp AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u   ; starve, about 1.4 uA
+XPBA pua ya AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; boost
+XPIA xa TAPA pua AVDD sg13_hv_pmos w=0.3u l=0.4u    ; unit input
+XNIA xa TAPA pda AVSS sg13_hv_nmos w=0.3u l=0.45u   ; unit input
+XNSA pda VBN AVSS AVSS sg13_hv_nmos w=0.6u l=0.45u  ; starve, about 0.5 uA
+XNBA pda ya AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; boost
+XNRA xa rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; rests in PH1 while in reset
+XYAP ya xa AVDD AVDD sg13_hv_pmos w=0.3u l=2u       ; weak, limits crowbar on the slow part of x
+XYAN ya xa AVSS AVSS sg13_hv_nmos w=0.3u l=4u       ; weak, limits crowbar on the slow part of x
+XPSB pub vbp AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u   ; starve, about 1.4 uA
+XPBB pub yb AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; boost
+XPIB xb TAPB pub AVDD sg13_hv_pmos w=0.3u l=0.4u    ; unit input
+XNIB xb TAPB pdb AVSS sg13_hv_nmos w=0.3u l=0.45u   ; unit input
+XNSB pdb VBN AVSS AVSS sg13_hv_nmos w=0.6u l=0.45u  ; starve, about 0.5 uA
+XNBB pdb yb AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; boost
+XNRB xb rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; rests in PH1 while in reset
+XYBP yb xb AVDD AVDD sg13_hv_pmos w=0.3u l=2u       ; weak, limits crowbar on the slow part of x
+XYBN yb xb AVSS AVSS sg13_hv_nmos w=0.3u l=4u       ; weak, limits crowbar on the slow part of x
+Cw_xa xa AVSS 1f   ; 10 um at 0.1 fF/um
+XCn_xa xa AVSS cap_cmim w=1.6u l=1.6u
+Cw_xb xb AVSS 1f
+XCn_xb xb AVSS cap_cmim w=1.6u l=1.6u
+Cw_ya ya AVSS 1f
+XCn_ya ya AVSS cap_cmim w=1.6u l=1.6u
+Cw_yb yb AVSS 1f
+XCn_yb yb AVSS cap_cmim w=1.6u l=1.6u
+Cw_pua pua AVSS 1f
+XCn_pua pua AVSS cap_cmim w=1.6u l=1.6u
+Cw_pda pda AVSS 1f
+XCn_pda pda AVSS cap_cmim w=1.6u l=1.6u
+Cw_pub pub AVSS 1f
+XCn_pub pub AVSS cap_cmim w=1.6u l=1.6u
+Cw_pdb pdb AVSS 1f
+XCn_pdb pdb AVSS cap_cmim w=1.6u l=1.6u
 
-* DONE LATCH
-* arm_n is pulled low once q5 has risen, then done is set when q5 falls.
-* Both nodes are static latches with weak keepers and are cleared by rst.
-XAR arm_n rstb AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XAS arm_n q5 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XAI arm_n arm AVDD AVSS clock_gen_inv
-XAK arm arm_n AVDD AVSS clock_gen_weak
-XDS1 done arm_n ds AVDD sg13_hv_pmos w=0.3u l=0.4u
-XDS2 ds q5 AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XDR done rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XDI done HOLD AVDD AVSS clock_gen_inv
-XDK HOLD done AVDD AVSS clock_gen_weak
-XIhb HOLD HOLDB AVDD AVSS clock_gen_inv
-Cw_arm_n arm_n AVSS 1f   ; 10 um at 0.1 fF/um
-Cw_done done AVSS 1f
-Cw_ds ds AVSS 1f
+* SC PHASES
+* PH1 while both taps are high and PH2 while both are low. TAPB lags TAPA by
+* two stage delays, which is the gap on each side. PH1 and PH2B come from
+* long inverters, which draw little crowbar current on the loaded edges.
+XP1A PH1B ya AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XP1B PH1B yb AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XN1A PH1B ya n1 AVSS sg13_hv_nmos w=0.3u l=0.45u
+XN1B n1 yb AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XP2A n2 ya AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XP2B PH2 yb n2 AVDD sg13_hv_pmos w=0.3u l=0.4u
+XN2A PH2 ya AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XN2B PH2 yb AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XI1P PH1 PH1B AVDD AVDD sg13_hv_pmos w=0.3u l=2u    ; weak, PH1B edge is loaded
+XI1N PH1 PH1B AVSS AVSS sg13_hv_nmos w=0.3u l=4u    ; weak, PH1B edge is loaded
+XI2P PH2B PH2 AVDD AVDD sg13_hv_pmos w=0.3u l=2u    ; weak, PH2 edge is loaded
+XI2N PH2B PH2 AVSS AVSS sg13_hv_nmos w=0.3u l=4u    ; weak, PH2 edge is loaded
+Cw_n1 n1 AVSS 1f
+XCn_n1 n1 AVSS cap_cmim w=1.6u l=1.6u
+Cw_n2 n2 AVSS 1f
+XCn_n2 n2 AVSS cap_cmim w=1.6u l=1.6u
+
+* DIVIDE BY 8
+Xq1 PH1 PH1B PH2 PH2B q1 q1b AVDD AVSS clock_gen_toggle
+Xq2 q1 q1b q1b q1 q2 q2b AVDD AVSS clock_gen_toggle
+Xq3 q2 q2b q2b q2 q3 q3b AVDD AVSS clock_gen_toggle
 
 * CHOPPER CLOCKS
-* q2 changes early in PH1. The slow NOR pull-ups give the break-before-make gap.
-Xk1 q2 CKB CK AVDD AVSS clock_gen_nor2s
-Xk2 q2b CK CKB AVDD AVSS clock_gen_nor2s
+* cross-coupled NOR pair, each output rises only after the other has fallen;
+* the cross devices are long, which keeps the pair from regenerating fast
+XK1PA k1 q3b AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XK1PB CK CKB k1 AVDD sg13_hv_pmos w=0.3u l=2u
+XK1NA CK q3b AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XK1NB CK CKB AVSS AVSS sg13_hv_nmos w=0.3u l=2u
+XK2PA k2 q3 AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XK2PB CKB CK k2 AVDD sg13_hv_pmos w=0.3u l=2u
+XK2NA CKB q3 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XK2NB CKB CK AVSS AVSS sg13_hv_nmos w=0.3u l=2u
+Cw_k1 k1 AVSS 1f
+XCn_k1 k1 AVSS cap_cmim w=1.6u l=1.6u
+Cw_k2 k2 AVSS 1f
+XCn_k2 k2 AVSS cap_cmim w=1.6u l=1.6u
+
+* HOLD TIMER
+* tmr ramps from zero on a bias current once the reset is released. The
+* trip point sits two PMOS source-gate drops below AVDD, which falls at the
+* slow, cold corner where the current is smallest and so keeps the time
+* within 30 to 50 us over the corners.
+XTC tmr vbp AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; about 20 nA charge current
+XTR tmr rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u  ; reset
+XTCAP tmr AVSS cap_cmim w=17u l=17u                ; sets the hold time
+XCD sh sh AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u     ; first source-gate drop
+XCI cmp tmr sh AVDD sg13_hv_pmos w=0.3u l=0.4u     ; second drop, comparator input
+XCS cmp VBN AVSS AVSS sg13_hv_nmos w=0.3u l=4u     ; about 40 nA sink
+XDN det cmp AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XDL det vbp AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; about 40 nA load
+* feedback latches the expired state, and only the reset can clear it
+XDF det HOLD AVDD AVDD sg13_hv_pmos w=0.3u l=4u    ; L=4u so the reset wins
+XHP HOLD det AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XHN HOLD det AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XHBP HOLDB HOLD AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XHBN HOLDB HOLD AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+Cw_tmr tmr AVSS 1f
+XCn_tmr tmr AVSS cap_cmim w=1.6u l=1.6u
+Cw_sh sh AVSS 1f
+XCn_sh sh AVSS cap_cmim w=1.6u l=1.6u
+Cw_cmp cmp AVSS 1f
+XCn_cmp cmp AVSS cap_cmim w=1.6u l=1.6u
+Cw_det det AVSS 1f
+XCn_det det AVSS cap_cmim w=1.6u l=1.6u
 
 .ends
