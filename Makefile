@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all check lock-tt test unit signoff clean crossing-ff-low
+.PHONY: all check lock-tt supply test unit signoff clean crossing-ff-low
 
 all: check
 
@@ -11,9 +11,13 @@ check:
 	for config in $(SIGNOFF_CONFIGS) benches/loop.toml; do signoff validate $$config || exit 1; done
 
 # MAIN JOB
-# the whole loop from enable at tt: period, R*C, error and power
+# the whole loop from enable at tt: period, R*C, error, power and the 1% R step
 lock-tt:
-	signoff sim benches/loop.toml lock --corner tt
+	signoff sim signoff/tsense.toml lock --corner tt
+
+# two locks at AVDD 0.15 V each side of tt, too long for CI
+supply:
+	signoff sim benches/loop.toml supply --corner tt
 
 # TESTS
 unit:

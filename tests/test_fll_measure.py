@@ -6,8 +6,11 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import fll_measure as fm  # noqa: E402
+import lock_bench as lb  # noqa: E402
 
 VDD = 3.3
+T_ENABLE = 2e-6
+PARAMS = {"vdd": VDD, "dvdd": 1.2, "r_dc": 1e6, "cap": 0.5e-12, "t_enable": T_ENABLE}
 
 
 def square(periods, duty=0.5, step=1e-9, edge=3e-9, start=0.0):
@@ -25,22 +28,30 @@ def square(periods, duty=0.5, step=1e-9, edge=3e-9, start=0.0):
     return grid, np.interp(grid, time, value)
 
 
-def write_run(directory, time, clock, current, params, tag=""):
-    suffix = f"_{tag}" if tag else ""
-    data = np.column_stack([time, clock, time, current])
-    np.savetxt(os.path.join(directory, f"fll_wave{suffix}.txt"), data)
-    with open(os.path.join(directory, f"fll_params{suffix}.txt"), "w") as handle:
-        for key, value in params.items():
-            handle.write(f"{key} = {value}\n")
+def waves_for(time, clock, hold_end=20e-6, avdd_current=-2e-6, dvdd_current=-1e-6, imbalance=0.0,
+              vlpf_error=None):
+    hold = np.where((time > T_ENABLE) & (time < hold_end), VDD, 0.0)
+    return {
+        "clock": clock,
+        "avdd_current": np.full_like(time, avdd_current),
+        "dvdd_current": np.full_like(time, dvdd_current),
+        "hold": hold,
+        "vlpf_error": vlpf_error if vlpf_error is not None else np.zeros_like(time),
+        "bridge_error": np.full_like(time, imbalance),
+    }
+
+
+def run(periods, **kwargs):
+    time, clock = square(periods)
+    params = dict(PARAMS)
+    params.update(kwargs.pop("params", {}))
+    return params, fm.run_figures(time, waves_for(time, clock, **kwargs), params)
 
 
 # KNOWN ANSWERS
 
 def test_period_and_error_of_known_clock():
-    time, clock = square([500e-9] * 200)
-    current = np.full_like(time, -2e-6)
-    params = {"vdd": VDD, "r_dc": 1e6, "cap": 490e-15}
-    figures, _ = fm.lock_figures(time, clock, current, params, window=64)
+    _, figures = run([500e-9] * 200, params={"cap": 490e-15})
     assert figures["period_ns"] == pytest.approx(500, rel=1e-6)
     assert figures["rc_ns"] == pytest.approx(490, rel=1e-9)
     assert figures["period_error_pct"] == pytest.approx(100 * (500 / 490 - 1), abs=1e-4)
@@ -48,8 +59,7 @@ def test_period_and_error_of_known_clock():
 
 
 def test_period_of_slower_clock_is_not_halved_or_doubled():
-    time, clock = square([1e-6] * 140, step=2e-9)
-    figures, _ = fm.lock_figures(time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": 1e6, "cap": 1e-12}, 64)
+    _, figures = run([1e-6] * 140, params={"cap": 1e-12})
     assert figures["period_ns"] == pytest.approx(1000, rel=1e-6)
     assert figures["period_error_pct"] == pytest.approx(0, abs=1e-4)
 
@@ -62,27 +72,22 @@ def test_rising_edges_are_rising():
 
 
 def test_power_sign_follows_supply_convention():
-    time, clock = square([500e-9] * 140)
-    params = {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12}
-    drawn, _ = fm.lock_figures(time, clock, np.full_like(time, -2e-6), params, 64)
+    _, drawn = run([500e-9] * 140, avdd_current=-2e-6, dvdd_current=-1e-6)
     assert drawn["analog_power_uw"] == pytest.approx(6.6, rel=1e-6)
-    returned, _ = fm.lock_figures(time, clock, np.full_like(time, 2e-6), params, 64)
+    assert drawn["dvdd_power_uw"] == pytest.approx(1.2, rel=1e-6)
+    _, returned = run([500e-9] * 140, avdd_current=2e-6)
     assert returned["analog_power_uw"] == pytest.approx(-6.6, rel=1e-6)
 
 
 def test_drifting_clock_is_not_locked():
-    periods = list(np.linspace(500e-9, 510e-9, 200))
-    time, clock = square(periods)
-    figures, _ = fm.lock_figures(time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12}, 64)
+    _, figures = run(list(np.linspace(500e-9, 510e-9, 200)))
     assert figures["locked"] == 0
     assert figures["drift_pct"] > 0
 
 
 @pytest.mark.parametrize("imbalance, locked", [(4e-3, 1), (-4e-3, 1), (6e-3, 0), (-6e-3, 0)])
 def test_unbalanced_bridge_is_not_locked(imbalance, locked):
-    time, clock = square([500e-9] * 140)
-    params = {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12, "va_minus_vb": imbalance}
-    figures, _ = fm.lock_figures(time, clock, np.zeros_like(time), params, 64)
+    _, figures = run([500e-9] * 140, imbalance=imbalance)
     assert figures["locked"] == locked
     assert figures["va_minus_vb_mv"] == pytest.approx(imbalance * 1e3)
 
@@ -97,65 +102,146 @@ def test_lock_time_of_settling_clock():
     assert abs(found - sum(periods[:settled])) < 9 * 500e-9
 
 
+def test_lock_time_counts_from_enable():
+    periods = [500e-9 * (1 + 0.05 * 0.5 ** (k / 16)) for k in range(400)]
+    _, figures = run(periods)
+    settled = next(k for k in range(400) if 0.05 * 0.5 ** (k / 16) < 1e-3)
+    assert figures["lock_time_us"] == pytest.approx((sum(periods[:settled]) - T_ENABLE) * 1e6, abs=4.5)
+
+
+def test_hold_figures_at_the_falling_edge():
+    # 4% slow before HOLD falls at 30 us, then on R*C; VLPF - VSTART ramps 1 mV/us
+    periods = [520e-9] * 58 + [500e-9] * 200
+    time, clock = square(periods)
+    waves = waves_for(time, clock, hold_end=30e-6, vlpf_error=time * 1e3)
+    figures = fm.run_figures(time, waves, PARAMS)
+    assert figures["hold_us"] == pytest.approx(28, abs=0.01)
+    assert figures["hold_freq_error_pct"] == pytest.approx(100 * (500 / 520 - 1), abs=0.01)
+    assert figures["hold_vlpf_error_mv"] == pytest.approx(30, abs=0.01)
+
+
 # BOTH ORDERS
 
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_step_reports_the_unlocked_run(tmp_path, order):
-    locked_time, locked_clock = square([500e-9] * 200)
-    drifting_time, drifting_clock = square(list(np.linspace(505e-9, 515e-9, 200)))
-    runs = {"locked": (locked_time, locked_clock, 1e6), "drifting": (drifting_time, drifting_clock, 1.01e6)}
-    for tag, name in zip(order, ("locked", "drifting")):
-        time, clock, resistance = runs[name]
-        write_run(tmp_path, time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": resistance, "cap": 0.5e-12}, tag)
-    figures = fm.step_figures(str(tmp_path), 64, "rstep")
+@pytest.mark.parametrize("order", [("locked", "drifting"), ("drifting", "locked")])
+def test_step_reports_the_unlocked_run(order):
+    shapes = {"locked": [500e-9] * 200, "drifting": list(np.linspace(505e-9, 515e-9, 200))}
+    (params_a, run_a), (params_b, run_b) = (run(shapes[name], params={"r_dc": r}) for name, r in zip(order, (1e6, 1.01e6)))
+    figures = fm.step_figures(params_a, run_a, params_b, run_b, "rstep")
     assert figures["locked"] == 0
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_rstep_scales_to_one_percent(tmp_path, sign):
+def test_rstep_scales_to_one_percent(sign):
     change = sign * 0.01
-    for tag, scale in (("a", 1.0), ("b", 1 + change)):
-        time, clock = square([500e-9 * (1 + 0.98 * (scale - 1))] * 200)
-        write_run(tmp_path, time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": 1e6 * scale, "cap": 0.5e-12}, tag)
-    figures = fm.step_figures(str(tmp_path), 64, "rstep")
+    runs = [run([500e-9 * (1 + 0.98 * (scale - 1))] * 200, params={"r_dc": 1e6 * scale}) for scale in (1.0, 1 + change)]
+    figures = fm.step_figures(*runs[0], *runs[1], "rstep")
     assert figures["period_step_pct"] == pytest.approx(0.98, abs=1e-3)
+    assert figures["r_step_pct"] == pytest.approx(100 * change)
 
 
-def test_supply_sensitivity_sign(tmp_path):
-    for tag, vdd, period in (("a", 3.15, 500e-9), ("b", 3.45, 500.15e-9)):
-        time, clock = square([period] * 200)
-        write_run(tmp_path, time, clock, np.zeros_like(time), {"vdd": vdd, "r_dc": 1e6, "cap": 0.5e-12}, tag)
-    figures = fm.step_figures(str(tmp_path), 64, "supply")
+def test_supply_sensitivity_sign():
+    runs = [run([period] * 200, params={"vdd": vdd}) for vdd, period in ((3.15, 500e-9), (3.45, 500.15e-9))]
+    figures = fm.step_figures(*runs[0], *runs[1], "supply")
     assert figures["period_ppm_per_v"] == pytest.approx(1000, rel=1e-3)
 
 
 # BAD INPUTS
 
-def test_missing_files_fail(tmp_path, capsys):
-    assert fm.main(["lock", "--dir", str(tmp_path)]) == 1
+def test_same_resistor_fails():
+    runs = [run([500e-9] * 200) for _ in range(2)]
+    with pytest.raises(fm.MeasureError):
+        fm.step_figures(*runs[0], *runs[1], "rstep")
 
 
-@pytest.mark.parametrize("name, line", [("fll_params.txt", "cap = 0.5p?\n"), ("fll_wave.txt", "1.0e-3 3.3\n")])
-def test_garbled_input_fails(tmp_path, name, line):
-    time, clock = square([500e-9] * 200)
-    write_run(tmp_path, time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12})
+def test_hold_that_never_falls_fails():
+    with pytest.raises(fm.MeasureError):
+        run([500e-9] * 200, hold_end=1.0)
+
+
+def test_too_short_run_fails():
+    with pytest.raises(fm.MeasureError):
+        run([500e-9] * 20)
+
+
+def write_run(directory, tag, periods, params=None):
+    time, clock = square(periods)
+    waves = waves_for(time, clock)
+    waves["current_vco"] = np.full_like(time, 1.25e-6)
+    columns = []
+    for name in waves:
+        columns += [time, waves[name]]
+    np.savetxt(os.path.join(directory, f"fll_wave_{tag}.txt"), np.column_stack(columns))
+    with open(os.path.join(directory, f"fll_columns_{tag}.txt"), "w") as handle:
+        handle.write("\n".join(waves) + "\n")
+    values = dict(PARAMS, t_stop=time[-1])
+    values.update(params or {})
+    with open(os.path.join(directory, f"fll_params_{tag}.txt"), "w") as handle:
+        for key, value in values.items():
+            handle.write(f"{key} = {value}\n")
+
+
+def measure(directory, mode, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
+    return lb.main([mode, "--measure-only"])
+
+
+def test_missing_files_fail(tmp_path, monkeypatch):
+    assert measure(tmp_path, "mismatch", monkeypatch) == 1
+
+
+@pytest.mark.parametrize("name, line", [("fll_params_a.txt", "cap = 0.5p?\n"), ("fll_wave_a.txt", "1.0e-3 3.3\n")])
+def test_garbled_input_fails(tmp_path, monkeypatch, name, line):
+    write_run(tmp_path, "a", [500e-9] * 200)
     with open(tmp_path / name, "a") as handle:
         handle.write(line)
-    assert fm.main(["lock", "--dir", str(tmp_path)]) == 1
+    assert measure(tmp_path, "mismatch", monkeypatch) == 1
 
 
-def test_too_short_run_fails(tmp_path):
-    time, clock = square([500e-9] * 20)
-    write_run(tmp_path, time, clock, np.zeros_like(time), {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12})
-    assert fm.main(["lock", "--dir", str(tmp_path)]) == 1
+def test_run_cut_short_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, "a", [500e-9] * 200, params={"t_stop": 1e-3})
+    assert measure(tmp_path, "mismatch", monkeypatch) == 1
 
 
-def test_known_run_prints_figures(tmp_path, capsys):
-    time, clock = square([500e-9] * 200)
-    write_run(tmp_path, time, clock, np.full_like(time, -3e-6), {"vdd": VDD, "r_dc": 1e6, "cap": 0.5e-12})
-    assert fm.main(["lock", "--dir", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.splitlines())
+def test_lock_prints_step_and_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "a", [500e-9] * 200)
+    write_run(tmp_path, "b", [505e-9] * 200, params={"r_dc": 1.01e6})
+    assert measure(tmp_path, "lock", monkeypatch) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["period_error_pct"]) == pytest.approx(0, abs=1e-6)
-    assert float(figures["analog_power_uw"]) == pytest.approx(9.9, rel=1e-6)
+    assert float(figures["period_step_pct"]) == pytest.approx(1.0, abs=1e-4)
+    assert float(figures["analog_power_uw"]) == pytest.approx(6.6, rel=1e-6)
+    assert float(figures["current_vco_ua"]) == pytest.approx(1.25, rel=1e-6)
     assert figures["locked"] == "1"
+
+
+def test_columns_that_do_not_match_the_wave_fail(tmp_path, monkeypatch):
+    write_run(tmp_path, "a", [500e-9] * 200)
+    with open(tmp_path / "fll_columns_a.txt", "a") as handle:
+        handle.write("current_bias\n")
+    assert measure(tmp_path, "mismatch", monkeypatch) == 1
+
+
+def test_supply_pins_get_ammeters():
+    top, blocks = lb.probed_top("XVCO AVDD AVSS EN VLPF P0 vco\nXLD DVDD DVSS P0 PH0 level_down\nCW VA AVSS 8f\n"
+                                "XBR AVDD AVSS EN VA VB bridge rscale={rscale}")
+    assert blocks == [("vco", "i(v.xtop.vsupply_xvco)"), ("level_down", "i(v.xtop.vsupply_xld)"),
+                      ("bridge", "i(v.xtop.vsupply_xbr)")]
+    assert "XVCO AVDD_xvco AVSS EN VLPF P0 vco" in top
+    assert "Vsupply_xvco AVDD AVDD_xvco 0" in top
+    assert "Vsupply_xld DVDD DVDD_xld 0" in top
+    assert "CW VA AVSS 8f" in top
+
+
+def test_top_without_blocks_fails():
+    with pytest.raises(fm.MeasureError):
+        lb.probed_top("CW VA AVSS 8f")
+
+
+def test_deck_carries_the_step_and_the_netlist():
+    deck, columns = lb.lock_deck("/h/header.spice", "/h/cells.spice", "b", lb.R_STEP, 0.0, 6)
+    assert columns[0] == "clock" and "current_vco" in columns
+    assert deck.splitlines()[0].startswith("fll_top lock run b")
+    assert ".include /h/cells.spice" in deck
+    assert ".param rscale=1.01" in deck
+    assert "$ROOT" not in deck
+    assert "fll_params_b.txt" in deck and "fll_wave_b.txt" in deck

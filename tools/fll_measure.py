@@ -1,10 +1,6 @@
-#!/usr/bin/env python3
 """Period, lock and power figures of the frequency-locked loop from an ngspice run."""
 
-import argparse
 import math
-import os
-import sys
 
 import numpy as np
 
@@ -100,76 +96,70 @@ def average_over(time, values, begin, end):
 
 # FIGURES
 
-def lock_figures(time, clock, supply_current, params, window):
-    threshold = params["vdd"] / 2
-    edges = rising_edges(time, clock, threshold)
-    period = window_period(edges, window)
-    previous = window_period(edges, window, offset=window)
+def print_figures(figures):
+    """Prints each figure as 'name = value', the form the sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def falling_edge_after(time, signal, threshold, after):
+    edges = rising_edges(time, -signal, -threshold)
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise MeasureError("HOLD never falls after enable")
+    return edges[0]
+
+
+def run_figures(time, waves, params, window=64):
+    """Figures of one lock run from enable: waves holds clock, avdd_current,
+    dvdd_current, hold, vlpf_error (VLPF - VSTART), bridge_error (VA - VB) and
+    current_BLOCK, the current into the supply pin of each block."""
+    vdd = params["vdd"]
     rc = params["r_dc"] * params["cap"]
     if rc <= 0:
         raise MeasureError("R*C is not positive")
-    locked = abs(period / previous - 1) <= LOCK_TOLERANCE
-    imbalance = params.get("va_minus_vb")
-    if imbalance is not None and abs(imbalance) > BALANCE_TOLERANCE:
-        locked = False
-    power = -average_over(time, supply_current, edges[-1 - window], edges[-1]) * params["vdd"]
+    edges = rising_edges(time, waves["clock"], vdd / 2)
+    period = window_period(edges, window)
+    previous = window_period(edges, window, offset=window)
+    begin, end = edges[-1 - window], edges[-1]
+
+    imbalance = average_over(time, waves["bridge_error"], begin, end)
+    drift = period / previous - 1
+    found = lock_time(edges, period)
+    locked = abs(drift) <= LOCK_TOLERANCE and abs(imbalance) <= BALANCE_TOLERANCE and found is not None
+
+    hold_end = falling_edge_after(time, waves["hold"], vdd / 2, params["t_enable"])
+    before = edges[edges < hold_end]
+    if len(before) < CHOPPER_PERIODS + 1:
+        raise MeasureError("fewer than one chopper period of clock before HOLD falls")
+    hold_period = (before[-1] - before[-1 - CHOPPER_PERIODS]) / CHOPPER_PERIODS
+
     figures = {
+        "locked": 1 if locked else 0,
         "period_ns": period * 1e9,
         "rc_ns": rc * 1e9,
         "period_error_pct": (period / rc - 1) * 100,
-        "drift_pct": (period / previous - 1) * 100,
-        "locked": 1 if locked else 0,
-        "analog_power_uw": power * 1e6,
+        "drift_pct": drift * 100,
+        "va_minus_vb_mv": imbalance * 1e3,
+        "analog_power_uw": -average_over(time, waves["avdd_current"], begin, end) * vdd * 1e6,
+        "dvdd_power_uw": -average_over(time, waves["dvdd_current"], begin, end) * params["dvdd"] * 1e6,
+        "hold_us": (hold_end - params["t_enable"]) * 1e6,
+        "hold_freq_error_pct": (rc / hold_period - 1) * 100,
+        "hold_vlpf_error_mv": float(np.interp(hold_end, time, waves["vlpf_error"])) * 1e3,
+        "lock_time_us": (found - params["t_enable"]) * 1e6 if found is not None else -1,
     }
-    if imbalance is not None:
-        figures["va_minus_vb_mv"] = imbalance * 1e3
-    return figures, edges
+    for name in sorted(waves):
+        if name.startswith("current_"):
+            figures[f"{name}_ua"] = average_over(time, waves[name], begin, end) * 1e6
+    return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["lock", "startup", "rstep", "supply"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--window", type=int, default=64, help="SC periods averaged")
-    parser.add_argument("--prefix", default="", help="name prefix of the printed figures")
-    args = parser.parse_args(argv)
-
-    try:
-        if args.mode in ("rstep", "supply"):
-            figures = step_figures(args.dir, args.window, args.mode)
-        else:
-            params = read_params(os.path.join(args.dir, "fll_params.txt"))
-            time, (clock, current) = read_wave(os.path.join(args.dir, "fll_wave.txt"), 2)
-            figures, edges = lock_figures(time, clock, current, params, args.window)
-            if args.mode == "startup":
-                final = window_period(edges, args.window)
-                found = lock_time(edges, final)
-                figures["lock_time_us"] = (found - params["t_enable"]) * 1e6 if found is not None else -1
-                figures["locked"] = 1 if figures["locked"] and found is not None else 0
-    except (MeasureError, OSError, KeyError) as error:
-        print(f"fll_measure: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{args.prefix}{name} = {value:.6g}")
-    return 0
-
-
-def step_figures(directory, window, mode):
+def step_figures(params_a, run_a, params_b, run_b, mode):
     """Relative period change between two locks, per 1% of R or per volt of AVDD."""
-    runs = []
-    for tag in ("a", "b"):
-        params = read_params(os.path.join(directory, f"fll_params_{tag}.txt"))
-        time, (clock, current) = read_wave(os.path.join(directory, f"fll_wave_{tag}.txt"), 2)
-        figures, _ = lock_figures(time, clock, current, params, window)
-        runs.append((params, figures))
-    (params_a, lock_a), (params_b, lock_b) = runs
-    period_change = lock_b["period_ns"] / lock_a["period_ns"] - 1
+    period_change = run_b["period_ns"] / run_a["period_ns"] - 1
     figures = {
-        "period_a_ns": lock_a["period_ns"],
-        "period_b_ns": lock_b["period_ns"],
-        "period_error_a_pct": lock_a["period_error_pct"],
-        "locked": min(lock_a["locked"], lock_b["locked"]),
+        "period_b_ns": run_b["period_ns"],
+        "locked_b": run_b["locked"],
     }
     if mode == "rstep":
         resistor_change = params_b["r_dc"] / params_a["r_dc"] - 1
@@ -177,13 +167,13 @@ def step_figures(directory, window, mode):
             raise MeasureError("the two runs have the same R")
         figures["r_step_pct"] = resistor_change * 100
         figures["period_step_pct"] = period_change / resistor_change
-    else:
+    elif mode == "supply":
         supply_change = params_b["vdd"] - params_a["vdd"]
         if abs(supply_change) < 1e-3:
             raise MeasureError("the two runs have the same AVDD")
+        figures["period_a_ns"] = run_a["period_ns"]
         figures["period_ppm_per_v"] = period_change / supply_change * 1e6
+    else:
+        raise MeasureError(f"unknown step mode {mode!r}")
+    figures["locked"] = min(run_a["locked"], run_b["locked"])
     return figures
-
-
-if __name__ == "__main__":
-    sys.exit(main())
