@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the faults found in the plan before design work (R1 to R11) and in a second reading of the plan and the specification (S1 to S3). Each comes with the concrete case that shows it, worked by arithmetic on the plan, not by simulation. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the run recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9) and in the review of the revised plan (G1 to G5). Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F rows come from runs of the first cut, and G rows from arithmetic on the revised plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the runs recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The table lists the faults found in the plan before design work (R1 to R11) and 
    * - R1
      - EN rises with VLPF at 0 V. Charging 0.6 nF to VSTART from the bias current takes over 1 ms, and the saturated gm output fights it during HOLD.
      - serious
-     - loop_cap has a follower from VSTART, on only during HOLD. The gm output is released during HOLD, and the HOLD count starts after READY.
-     - loop_cap bench, row precharge (VLPF within 5 mV of VSTART, at most 20 us, every corner); startup at tt.
+     - loop_cap has a follower from VSTART, on only during HOLD. The gm output is released during HOLD, and the HOLD timer starts after READY.
+     - loop_cap bench, rows precharge and follower_current at every corner; the lock bench starts every corner from VLPF at 0 V (cut by its time limit in CI).
    * - R2
      - The transistors lock near R·C·(1.004 to 1.008) because parasitic capacitance is switched with C. A model fed only gm, Kvco and noise balances at R·C and misses the 0.2% agreement.
      - serious
@@ -25,13 +25,13 @@ The table lists the faults found in the plan before design work (R1 to R11) and 
    * - R3
      - About 25 000 SC periods of fll_top at about 1 s each would take CI over 30 minutes on 8 cores.
      - serious
-     - Stop times are given in SC periods (450 for lock, rstep and supply runs, 300 for mismatch samples, 0.45 ms for startup). period_mismatch runs at tt only.
-     - The timed slices of fll_top in the README: the loop costs about 20 s of ngspice time an SC period, so the plan's stop times do not fit CI and the loop rows stay pending.
+     - Stop times follow R·C of the instances (see G3), period_mismatch runs at tt only with four samples, and the R step runs beside the first lock.
+     - README bench costs: the loop costs about 20 s of one core a simulated microsecond, so the lock does not fit CI and the loop rows stay pending.
    * - R4
      - EN tied high while AVDD ramps. A start count reset only by EN can power up at its terminal count and never assert HOLD.
      - moderate
-     - The start count is held in reset while EN is low or READY is low.
-     - clock_gen bench, rows hold_count and hold_restart (READY dropped and raised again); bias_start covers the supply ramp of the bias. The lock bench starts every corner from an AVDD ramp, but does not run to lock yet.
+     - The HOLD timer is held in reset while EN is low or READY is low.
+     - clock_gen bench, rows hold_restart (EN dropped and raised again) and hold_ramp (see G5); bias_start covers the supply ramp of the bias.
    * - R5
      - With Cf = 0 the single-capacitor cell has no balance point, and the measured ratio follows the node parasitic, not the closed form of the reference paper.
      - moderate
@@ -51,22 +51,22 @@ The table lists the faults found in the plan before design work (R1 to R11) and 
      - The rhigh local spread against a nominal R·C adds 0.6 to 0.8% to the worst mismatch sample.
      - moderate
      - R·C is taken from the same instances in the same run (r_dc of the transducer and the capacitance of C), and R is 2 um wide.
-     - lock, 8 mismatch samples at tt.
+     - mismatch mode of the lock bench with four samples at tt, kept out of CI for its cost (signoff/pending).
    * - R9
      - No run carries PH[8:0] into the counter, so level_down driving the synchronisers at 1.08 V is never shown.
      - moderate
      - Every loop bench loads each PH output with the D pin of an sg13g2_dfrbp_1.
-     - lock and startup; the counter replay is not built yet.
+     - lock bench (benches/loop_fixture.sp); the counter replay is not built yet.
    * - R10
      - hv tap logic and ring crowbar current on slow ring edges push the power to 22.7 to 25 uW.
      - moderate
-     - Starved tap stage with a Schmitt trigger, minimum hv logic, budget of 1.5 uA for hv logic and 1.3 uA for the VCO.
-     - Rows vco_current (1.26 uA, met) and clock_gen_current (2.19 uA, pending) at tt; analog_power waits for the lock bench.
+     - Starved tap stages, minimum hv logic, budget of 1.5 uA for hv logic and 1.3 uA for the VCO.
+     - Rows vco_current and clock_gen_current at tt (README); analog_power waits for a lock, and the lock bench prints the AVDD current of each block.
    * - R11
      - A level-down trip near 0.2 of the ring swing pairs the 18 transitions (0.73 LSB rms), and 0.5 um rhigh adds 1/f noise.
      - moderate
-     - level_down takes each ring node through an NMOS follower, so it trips near 1.4 V, the vco adds dummy loads for equal node load, and R is 2 um wide.
-     - level_down bench, row phase_spacing: still open, 46 to 54% because the follower falls slowly (signoff/pending). The model's use of the measured instants is not built yet.
+     - level_down takes each ring node through an NMOS follower whose pull-down is switched by the ring node one stage earlier, the vco adds dummy loads for equal node load, and R is 2 um wide.
+     - level_down bench, row phase_spacing at every corner (README). The model's use of the measured instants is not built yet.
    * - S1
      - EN low for minutes lets leakage lift VLPF, and a high VLPF at enable ends HOLD before precharge and leaves a long slew.
      - moderate
@@ -82,3 +82,73 @@ The table lists the faults found in the plan before design work (R1 to R11) and 
      - moderate
      - The VCO must reach f0 with VCTRL inside 0.6 to 1.4 V at every corner (row vco_f0_control), and the gm cell keeps its gain over that range.
      - gm_ac at ff_hot with AVDD at 3.0 V (`make crossing-ff-low`): 84.6 dB at OUT = 0.6 V and 89.9 dB at 1.4 V. vco at the same crossing reached f0 at VCTRL = 0.81 V.
+   * - F1
+     - The whole loop stops with "timestep too small" about 1 us after enable at tt, so no loop row is measured.
+     - serious
+     - Every loop run uses gear and a 1 ns maximum step from an AVDD ramp and EN, every net carries a wire load, and the clock_gen latches regenerate slowly. A NaN in one Newton iterate still stops runs at ff_hot and at times at ss_cold (doc/failures.md), so the row stays open.
+     - lock bench at every corner in CI (cut by its time limit); 12 us runs at each corner recorded in the README.
+   * - F2
+     - The loop costs 14 to 15 s of one core a simulated microsecond, seven times the plan.
+     - serious
+     - clock_gen went from 168 to 92 MOS and level_down from 54 to 45; one lock bench carries function, accuracy, power and the R step, with the R step as a second lock side by side; mismatch has four samples; the supply run is a make target. Measured now: about 20 s a microsecond at 1 ns (333 PSP devices, 87% of the time in device load), so the 6 s target is not met.
+     - README bench costs; lock bench cut by its 50-minute limit in CI.
+   * - F3
+     - clock_gen draws 2.19 uA against 1.5 uA, stops at ff_hot, and its start counter toggles for ever.
+     - serious
+     - clock_gen is rebuilt from two tap stages on P0 and P2, a HOLD timer on a bias current and a divide-by-8 of three toggle stages; only the divider toggles after start. Every net carries a 4 fF node capacitor so that no latch regenerates within one time step. Its current is 2.79 uA at tt.
+     - clock_gen bench at every corner (rows hold_time, hold_restart, hold_ramp, nonoverlap, clock_gen_current), pending.
+   * - F4
+     - level_down draws 8.4 uA of static DVDD current and spaces the phases 46 to 54% off T/18.
+     - moderate
+     - The follower pull-down of each channel is switched by the ring node one stage earlier, so no static current flows.
+     - level_down bench, rows dvdd_current (tt) and phase_spacing.
+   * - F5
+     - The phase margin at ss_cold is about 48° from the first-cut block figures.
+     - moderate
+     - Cf is 69 C at tt and 60.8 C at ss_cold with C at cap wcs, which raises the bridge pole, and the VCO starvers are short so Kvco/f0 varies less (3.1, 3.8, 2.5 per volt against 3.0, 4.0, 2.3).
+     - bridge_ceff row shunt_cap at every corner; the margin itself waits for the model (loop_phase_margin, not built yet).
+   * - F6
+     - The period moved by 0.1% between a 1 ns and a 0.5 ns maximum step.
+     - moderate
+     - Every loop run keeps the 1 ns step; one lock at tt with 0.5 ns records the integration error.
+     - not run yet (signoff/pending, loop_step_integration).
+   * - F7
+     - An EN-switched 0.3/40 um starve device drives a 1 fF node to 12.6 V at EN rise.
+     - moderate
+     - The clock_gen starvers are biased from VBN and a local PMOS mirror, and no starve device is switched by EN.
+     - clock_gen bench through enable at every corner.
+   * - F8
+     - The error of VSTART against 1/(R·C) sets every loop run's length and was never measured.
+     - moderate
+     - The VSTART replica of the bias block was refitted; the vco bench runs the ring at the bias block's VSTART and the lock bench prints the frequency error when HOLD falls.
+     - vco bench row vstart_accuracy (within 5%) at every corner; lock bench figure hold_freq_error_pct.
+   * - F9
+     - 0.6 nF of hv PMOS alone is about 0.14 mm², most of the IP.
+     - moderate
+     - CLPF is 450 pF of MOS with 150 pF of cap_cmim tiles on the same footprint, about 0.11 mm² by estimate.
+     - loop_cap bench (CLPF from the slew, 599 to 601 pF); the area from a drawing is not built yet.
+   * - G1
+     - Adjacent ring taps have opposite polarity, so a trip offset shifts the two gaps against each other and can leave 3 ns or invert the order at ff_hot.
+     - serious
+     - clock_gen takes P0 and P2, which have the same polarity: PH1 while both are high, PH2 while both are low, gap 2·T/18.
+     - clock_gen bench row nonoverlap at every corner.
+   * - G2
+     - A 20 uA follower cannot precharge 0.6 nF within HOLD at ss_cold.
+     - serious
+     - The follower gives 97 uA at ss_cold, and its wide input pair ends the precharge in 11.3 us at worst; the lock bench prints VLPF − VSTART when HOLD falls.
+     - loop_cap rows follower_current and precharge at every corner.
+   * - G3
+     - The settling envelope is R·Cf, not 1.15/ωc, so stop times from the old rule leave 0.064% in the R step at ss_cold.
+     - serious
+     - The lock bench sets its stop time from R·C of the instances: a start allowance, then five envelopes of 70 SC periods; two locks that start alike share their residue.
+     - lock bench (tools/lock_bench.py), cut by its time limit in CI.
+   * - G4
+     - The CPU plan did not close: about 258 core-minutes of loop transients against a 60-minute CI.
+     - serious
+     - The two locks of the R step run side by side; each loop bench has a time limit that keeps CI within an hour; mismatch and the supply run are kept out of CI until the cost comes down.
+     - README bench costs and CI time.
+   * - G5
+     - The lock bench always starts the timer from 0 V, so a timer that powers up expired is never exercised.
+     - moderate
+     - The clock_gen bench has a second bias and clock_gen with EN tied to AVDD, a 10 us AVDD ramp and the timer node starting at AVDD.
+     - clock_gen bench row hold_ramp at tt and ss_cold.

@@ -7,18 +7,32 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **No DC operating point.** An operating point of fll_top failed in gmin and source stepping, then in the pseudo-transient, at tt and ff_hot. The ring, the latches and the floating start-up node of the bias give several or no stable solutions. The loop benches now start every node from zero with `uic` and ramp AVDD, so no operating point is needed.
 - **"Timestep too small" on quiet nets.** Transients aborted near start-up with ngspice naming an EN inverter output (xbias.enb, xvco.enb) as the trouble node. The real cause is nets with almost no capacitance: outputs that only drive gates while sitting at a rail, and inner nodes of starved stacks. Every inner net now carries an estimated wire load of at least 1 fF. With that, the VCO with its bias ran 3 us in 2 s at a 5 ns step, where it had taken 22 s and then aborted.
 - **Simulation cost.** The plan assumed about 1 s of ngspice time per SC period. The PSP hv models cost about 30 to 50 us per device and time point, and the ring with level_down gives 36 fast edges a period. The measured cost is in the README.
+- **Runaway Newton iterates.** With a 1 ns maximum step the whole loop stopped with "timestep too small" 1 to 10 us after enable at every corner, and the first-cut netlist stopped at 114 us at tt. ngspice's debug output only names the first node of the matrix as NaN, and the last accepted points show a clock_gen edge in progress (PH1 rising with the first divider stage) and no node outside the rails, so the runaway is in a rejected iterate. ngspice restarts Newton from the failed iterate after a step cut, so one NaN ends the run. The PSP models have no Newton voltage limiting, so a regenerating latch node of 1 fF can be thrown far off in one iterate.
+  - Fix in clock_gen: a 4 fF cap_cmim on every net, long storage inverters and keepers in the divider, long cross devices in the CK/CKB pair. With it tt runs through at 1 ns, and the clock_gen bench runs to the end at tt and ss_cold for the first time.
+  - Still open: at ff_hot the loop stops within about 1 us of enable whatever is changed in clock_gen (the stop time did not move when the divider or the tap boost changed), and removing any one of level_down, gm_cell, loop_cap or the bridge moved it. ss_cold stops in some runs. itl4 had no effect, trtol = 1 and abstol changes did not help, and pivrel = 1e-2, rshunt = 1e12 and the 0.5 ns step helped in some runs and not in others.
+- **Loop too slow for CI.** At a 1 ns step the loop costs about 20 s of one core a simulated microsecond with the machine shared by eight runs (12 us at tt: 15 300 time points, 62 700 Newton iterations). Device load is 87% of the time, about 3.5 ms an iteration for 333 PSP devices, so the cost tracks the device count. A 0.5 ns step costs about 1.6 times as much. A lock at tt needs about 240 us, so the lock bench is cut by its time limit in CI and the loop rows stay pending.
 
 ## bridge
+
+- **Cf too large for the settling envelope.** The first Cf (about 43 pF) made R·Cf 43 us at tt. Cf is now w=104u l=20u m=4, 69 C at tt and 60.8 C at ss_cold with C at cap wcs.
 
 - **C_eff 3.4% high.** The first bridge_ceff run started with `uic`, so VA was still settling from a dip when the averages were taken. The bench now starts from an operating point with VA and VB at AVDD/2 and averages from 80 us, which gives 0.5% at tt.
 
 ## level_down
+
+- **Static DVDD current.** Each channel sank about 1 uA through its follower load, 8.4 uA at tt in all. The pull-down of the follower output is now switched by the ring node one stage earlier, so it conducts only around the falling edge of its input, with a limiter of its own in each channel. One limiter shared by all nine channels let another channel's current lift Y and toggled the outputs about every 40 ns.
+- **Bench ring too fast.** With no route load on the ring nodes the bench ring ran at 2.74 MHz instead of 2 MHz. The bench now carries fll_top's route on each node and sets VCTRL for f0 at each corner.
 
 - **Outputs stuck low.** The first channel raised its trip with a diode-connected NMOS under the input device, but the internal node could then never fall below that diode's VGS (0.73 V at tt), which the DVDD inverter reads as high. The channel now uses an NMOS follower (Y = IN - VGS, clipped at DVDD) and two DVDD inverters, which trips with the input near 1.4 V.
 
 ## bias
 
 - **Start-up without static current.** A pull-up for the start-up sense node drew 0.3 to 1 uA even at L = 100 um. The start-up node is now precharged high while EN is low and coupled to AVDD by a MOS capacitor for a supply ramp, and it is discharged once VBN conducts, so it draws nothing when running.
+
+## loop_cap
+
+- **Slow precharge.** The follower's small input pair (w=20u l=2u) left the last few hundred millivolts to a time constant of about 5 us, 19.1 us at ss_cold. A w=100u l=1u pair brings it to 7.4 us with the same tail.
+- **Precharge measure blind to a stuck VLPF.** The first bench measured the first crossing of VLPF near VSTART, which passed a VLPF that overshot or never arrived. It now takes the last crossing of the 5 mV band and counts an error left at the end of HOLD as the whole window.
 
 ## gm_cell
 
@@ -32,6 +46,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Slow start at ss_cold.** A wide degeneration resistor with its EN switch at the bottom floated the source node. The switch moved to the drain side and the resistor is 0.5 um wide.
 - **Low Kvco/f at ff_hot** (1.8 per volt), from the body effect of the V-to-I device. The drop across the resistor was cut to 0.24 V and W/L to 0.25.
 - **Edge spacing error up to 15%.** Mirror diodes and starvers of very different lengths let the ratios drift over corners. Diodes are now L = 4u and starvers L = 2u in 0.3u fingers.
+- **VSTART off at the corners.** A 1:1 copy of the PTAT current put the ring at VSTART 15% above f0 at ss_cold and 5% below at ff_hot. The replica now runs at a smaller share of the reference current with a longer rppd, fitted on the vco bench over the three corners, within 1.1%.
+- **Route estimate differed between bench and top.** The vco bench gave each ring node 2 fF of route and fll_top 4 fF, which moved VCTRL at f0 by 80 mV and the VCO current above 1.3 uA. fll_top now places level_down beside the ring (2 fF, 20 um) as the benches do.
 - **Undefined EN-low state.** With P0 held only by ring feedback, the operating point at ss_cold left P0 at 1.44 V drawing 9.6 uA. A hold device pulls P0 high while EN is low.
 
 ## clock_gen
@@ -39,5 +55,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Too slow to simulate and over its current budget.** The first cut (226 MOS) needed chgtol=1e-16 to run and took about 11 s a TAP period on its own, and drew 2.40 uA at tt against 1.5 uA. It was rewritten with fewer devices and a wire load on every net.
 - **Dynamic counter nodes leak at 110 C.** A TSPC-style ripple counter lost its state at ff_hot (about 1.5 V/us of leakage), and HOLD ended after 7 periods. The counter now uses static master-slave toggle stages with weak keepers.
 - **Case-insensitive node names.** An inner node named c and the clock port C were one node to ngspice, which shorted the clock into the counter. The nodes were renamed.
-- **Still open: the transient stalls.** The cell stops with "timestep too small" 5.3 us into its bench at ff_hot, and inside the whole loop 0.5 to 0.75 us after enable at every corner. Slower gates, a 1 ns maximum step or chgtol=1e-16 get through, at a large CPU cost. The counter stages bring the failure back even when held in reset, and the named node (en, or an EN inverter output elsewhere) is not the cause.
+- **Rewritten around the ring taps.** The first cut's 6-bit start counter, done latch and l=16u delay cells are replaced by two tap stages on ring nodes P0 and P2, a HOLD timer on a bias current into a cap_cmim, and a divide-by-8 of three static toggle stages (92 MOS against 168).
+- **Slow tap outputs.** A tap stage starved at both rails has little gain, so its output followed the slow ring edge and the next gate drew crowbar current. A boost device switched by the inverted output now latches the stage at the end of the edge.
+- **Port and node names that differ only in case.** A port MN and an inner node mn were one node to ngspice and shorted PH2 into a master latch (40 uA). The names were changed.
+- **Divider stalled the transient.** With the first divide-by-8 (NMOS pass gates, minimum storage inverters, L = 2u keepers, 1 fF nets) the clock_gen bench stopped with "timestep too small" at every corner, whatever latch style was tried, while a run without the divider was clean. The divider now has transmission gates, L = 2u storage inverters, L = 8u keepers and 5 fF on every net, and the bench runs to the end at tt and ss_cold. At ff_hot it has not finished within 30 minutes.
+- **Still open: clock_gen current.** 2.79 uA at tt against 1.5 uA, mostly crowbar current of the starved tap stages on the slow ring edges, with the switching current of the node capacitors on top.
+- **First cut, transient stalls.** The cell stops with "timestep too small" 5.3 us into its bench at ff_hot, and inside the whole loop 0.5 to 0.75 us after enable at every corner. Slower gates, a 1 ns maximum step or chgtol=1e-16 get through, at a large CPU cost. The counter stages bring the failure back even when held in reset, and the named node (en, or an EN inverter output elsewhere) is not the cause.
 - **Delay element.** A long-channel PMOS used as the delay pulled its node 0.8 V below AVSS by charge injection, with a 2.5x spread over corners, and a minimum NAND on that slow ramp drew 3.7 uA of crowbar current.
