@@ -11,9 +11,10 @@ check:
 	for config in $(SIGNOFF_CONFIGS) benches/loop.toml; do signoff validate $$config || exit 1; done
 
 # MAIN JOB
-# the whole loop from enable at tt: period, R*C, error, power and the 1% R step
+# the whole loop from enable at tt: period, R*C, error, power and the 1% R step,
+# without the time limit that the lock bench has in CI
 lock-tt:
-	signoff sim signoff/tsense.toml lock --corner tt
+	signoff sim benches/loop.toml lock --corner tt
 
 # two locks at AVDD 0.15 V each side of tt, too long for CI
 supply:

@@ -24,13 +24,13 @@ Each block is one hand-written SPICE subcircuit in cells/, and cells/fll_top.sp 
 Every block is a transistor circuit and is simulated at tt, ss_cold and ff_hot. The whole loop has its lock bench in CI (two locks from an AVDD ramp and EN, R and R + 1%, side by side), but it does not reach lock within CI's time. Two faults of the simulation stand in the way:
 
 - The loop costs about 20 s of one core a simulated microsecond at a 1 ns step, and a lock at tt needs about 240 us, so the lock bench is cut by its 50-minute limit.
-- A Newton iterate of the PSP models can run away to a NaN, which ngspice never recovers from. At tt the loop has run 12 us repeatedly without it, but at ff_hot, and at times at ss_cold, the run stops 0.1 to 4 us after enable at a 1 ns step (doc/failures.md).
+- A Newton iterate of the PSP models can run away to a NaN, which ngspice never recovers from. In hand runs of the first 12 us at a 1 ns step, tt went through, while ff_hot, and some runs at ss_cold, stopped 0.1 to 4 us after enable (doc/failures.md). In the clean-clone CI run all six lock runs, two a corner, went on for the whole 50 minutes without stopping.
 
 Every row of the specification that this leaves open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Results
 
-The block figures come from `signoff sim signoff/tsense.toml BENCH --corner tt,ss_cold,ff_hot` on the cells of this revision, schematic level with estimated wire loads, run on 2026-12-21. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs).
+The figures come from `.ci/run` in a clean clone of commit 7d50cfe, whose circuits, benches and configuration are those of this revision (schematic level with estimated wire loads). That run ended SIGNOFF OPEN after 50.5 minutes on 8 cores. The same figures came from `signoff sim signoff/tsense.toml BENCH --corner tt,ss_cold,ff_hot` on 2026-12-21. The clean-clone run measured no corner of clock_gen, because its bench was cut by the 30-minute limit with twelve runs sharing the machine, so the clock_gen figures come from that `signoff sim` run. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The main job runs the whole loop from enable at tt, two locks side by side (R an
 
     make lock-tt
 
-It runs for over an hour and does not finish inside the CI limit (see Status). The stretch supply run (two locks at AVDD ± 0.15 V) is `make supply`. The crossing at ff, 110 C and AVDD = 3.0 V of gm_ac and vco is `make crossing-ff-low`. The test command, which CI runs through `.ci/run`, checks the configurations, runs the unit tests of the measurement code and then `signoff run` on each configuration in signoff/:
+It takes the lock bench from benches/loop.toml, which has no 50-minute limit, and runs for over an hour (see Status). The stretch supply run (two locks at AVDD ± 0.15 V) is `make supply`. The crossing at ff, 110 C and AVDD = 3.0 V of gm_ac and vco is `make crossing-ff-low`. The test command, which CI runs through `.ci/run`, checks the configurations, runs the unit tests of the measurement code and then `signoff run` on each configuration in signoff/:
 
     make test
 
@@ -108,14 +108,14 @@ Wall time of one ngspice run on one core (one thread a run), with six to eight r
 | loop_cap | 4 s | 4 s | 4 s | |
 | vco | 288 s | 609 s | 535 s | |
 | level_down | 97 s | 49 s | 91 s | |
-| clock_gen | about 30 min | about 30 min | over 30 min | 125 us with the bias block, two pairs; ff_hot is cut by the 30-minute limit |
-| lock | over 50 min | stops early or over 50 min | stops early | two ngspice processes, cut by the bench's 50-minute limit |
+| clock_gen | about 30 min | about 30 min | over 30 min | 125 us with the bias block, two pairs; every corner was cut by the 30-minute limit in the clean-clone run |
+| lock | over 50 min | over 50 min | over 50 min | two ngspice processes; all six were cut by the 50-minute limit in the clean-clone run |
 
 The block rows are the wall times of the `signoff sim` runs named in Results.
 
 The loop cost was measured on 12 us runs of fll_top from the AVDD ramp (`rusage all` in ngspice). At a 1 ns maximum step and tt, 12 us took 4.3 minutes: 15 300 time points and 62 700 Newton iterations, about 4 iterations a point, with 87% of the time in device load (333 PSP devices, about 3.5 ms an iteration). A 0.5 ns step took 7 minutes for the same 12 us. The lock bench at tt simulates about 240 us (62 us of start and HOLD allowance, then five envelopes of 70 SC periods), about 80 minutes at the measured rate.
 
-CI time. `.ci/run` on 8 cores is set by the lock bench's 50-minute limit, since the block benches run beside it.
+CI time: `.ci/run` in a clean clone of 7d50cfe took 50.5 minutes on 8 cores (85 minutes of CPU), set by the lock bench's 50-minute limit, with the block benches running beside it. It stays within the planned hour but not within the specification's 30-minute aim.
 
 ## Files
 
