@@ -52,7 +52,7 @@ The figures come from `.ci/run` in a clean clone of commit 7d50cfe, whose circui
 | hold_ramp: HOLD after a 10 us AVDD ramp with EN high | 30 to 50 us | 0 | 41.5 | | pending at tt |
 | nonoverlap: SC phase gap | at least 5 ns | 54.5 | 84.5 | not finished | pending at ff_hot |
 | clock_gen_current: hv logic current at f0 | at most 1.5 uA | 2.79 | | | pending |
-| analog_power, period_accuracy, r_step, function_typical, function_corners | specification | | | | pending, lock bench cut by its time limit |
+| analog_power, period_accuracy, r_step, function_typical, function_corners | specification | see Whole loop | | | pending, lock bench cut by its time limit in CI |
 | period_mismatch | specification | | | | pending, no bench in CI |
 | model and counter rows | specification | | | | pending, not built yet |
 
@@ -81,7 +81,22 @@ The first 12 us from the ramp were run by hand with ngspice on the cells of this
 
 rshunt and pivrel are not used in the bench: rshunt puts a conductance on every node, which loads the bridge node and the gm output, and neither option made every run go through.
 
-No whole-loop run has reached lock yet.
+One whole lock bench at tt was run by hand without the time limit, with the deck and cells of this revision (tools/lock_bench.py lock through its own script, 1 ns step, build/manual/hand_tt). It took 102 minutes of wall time, with up to fourteen runs sharing the machine. The first lock (R) met the bench's lock rule: drift between the last two 64-period windows −0.096%, VA − VB 0.46 mV, and the period stayed within 0.1% from 183 us after enable. The second lock (R + 1%) had not settled that far by its stop time, so the bench printed locked = 0.
+
+| Figure (tt, schematic, hand run) | Value | Limit |
+|---|---|---|
+| period / R·C | 505.45 / 503.19 ns | |
+| period error | +0.449% | -2 to 2% (period_accuracy, extracted core) |
+| period step for the 1.00% R step | 0.997% | 0.97 to 1.03% (r_step) |
+| AVDD power while locked | 20.9 uW | at most 26 uW (analog_power) |
+| AVDD current: bridge, clock_gen, vco, gm_cell, bias, loop_cap | 2.20, 2.14, 1.11, 0.62, 0.28, 0.00 uA | |
+| DVDD power of level_down with the flip-flop D-pin loads | 1.46 uW | reported |
+| HOLD length after enable | 37.6 us | |
+| frequency error when HOLD falls | +8.7% | |
+| VLPF − VSTART when HOLD falls | 15.4 mV | |
+| lock time from enable (R) | 183 us | |
+
+The period error is the +0.48% of C_eff against C from bridge_ceff, as expected. The frequency error at the end of HOLD is far from the +0.14% of the vco bench, because the ring in the loop carries the clock_gen taps and the loop's own loads, so VSTART must be refitted on the loop. An ff_hot run of the mismatch mode (one lock, four envelopes, 0.5 ns step, build/manual/hand_ff) went through its 142 us without a NaN, but had not locked by its end (drift 0.83%, VA − VB −10.8 mV); it drew 42.9 uW from AVDD and its period was −0.36% off R·C.
 
 ## Commands
 

@@ -10,6 +10,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Runaway Newton iterates.** With a 1 ns maximum step the whole loop stopped with "timestep too small" 1 to 10 us after enable at every corner, and the first-cut netlist stopped at 114 us at tt. ngspice's debug output only names the first node of the matrix as NaN, and the last accepted points show a clock_gen edge in progress (PH1 rising with the first divider stage) and no node outside the rails, so the runaway is in a rejected iterate. ngspice restarts Newton from the failed iterate after a step cut, so one NaN ends the run. The PSP models have no Newton voltage limiting, so a regenerating latch node of 1 fF can be thrown far off in one iterate.
   - Fix in clock_gen: a 4 fF cap_cmim on every net, long storage inverters and keepers in the divider, long cross devices in the CK/CKB pair. With it tt runs through at 1 ns, and the clock_gen bench runs to the end at tt and ss_cold for the first time.
   - Still open: at ff_hot the loop stops within about 1 us of enable whatever is changed in clock_gen (the stop time did not move when the divider or the tap boost changed), and removing any one of level_down, gm_cell, loop_cap or the bridge moved it. ss_cold stops in some runs. itl4 had no effect, trtol = 1 and abstol changes did not help, and pivrel = 1e-2, rshunt = 1e12 and the 0.5 ns step helped in some runs and not in others.
+- **VSTART off in the loop.** The vco bench puts the ring at VSTART within 0.14% of f0 at tt, but in the hand-run lock at tt the ring ran 8.7% fast when HOLD fell, and VLPF was 15.4 mV above VSTART. The ring in the loop carries the clock_gen taps and the loop's loads, which the vco bench does not copy. Still open: VSTART must be refitted on the loop, or the vco bench given the loop's loads.
 - **Loop too slow for CI.** At a 1 ns step the loop costs about 20 s of one core a simulated microsecond with the machine shared by eight runs (12 us at tt: 15 300 time points, 62 700 Newton iterations). Device load is 87% of the time, about 3.5 ms an iteration for 333 PSP devices, so the cost tracks the device count. A 0.5 ns step costs about 1.6 times as much. A lock at tt needs about 240 us, so the lock bench is cut by its time limit in CI and the loop rows stay pending.
 
 ## bridge
