@@ -86,7 +86,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The whole loop stops with "timestep too small" about 1 us after enable at tt, so no loop row is measured.
      - serious
      - Every loop run uses gear and a 1 ns maximum step from an AVDD ramp and EN, every net carries a wire load, and the clock_gen latches regenerate slowly. A NaN in one Newton iterate still stops runs at ff_hot and at times at ss_cold (doc/failures.md), so the row stays open.
-     - lock bench at every corner in CI (cut by its time limit); 12 us runs at each corner recorded in the README.
+     - lock bench at every corner in CI (cut by its time limit); 12 us runs at each corner and a whole lock at tt run by hand, recorded in the README.
    * - F2
      - The loop costs 14 to 15 s of one core a simulated microsecond, seven times the plan.
      - serious
@@ -121,7 +121,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The error of VSTART against 1/(R·C) sets every loop run's length and was never measured.
      - moderate
      - The VSTART replica of the bias block was refitted; the vco bench runs the ring at the bias block's VSTART and the lock bench prints the frequency error when HOLD falls.
-     - vco bench row vstart_accuracy (within 5%) at every corner; lock bench figure hold_freq_error_pct.
+     - vco bench row vstart_accuracy (within 5%) at every corner; lock bench figure hold_freq_error_pct, +8.7% in the hand-run lock at tt (README), so VSTART is still open on the loop.
    * - F9
      - 0.6 nF of hv PMOS alone is about 0.14 mm², most of the IP.
      - moderate
