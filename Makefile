@@ -2,7 +2,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all check lock-tt supply test unit signoff clean crossing-ff-low
+CORNER ?= tt
+
+.PHONY: all check lock-tt rstep supply test unit signoff clean crossing-ff-low
 
 all: check
 
@@ -11,14 +13,19 @@ check:
 	for config in $(SIGNOFF_CONFIGS) benches/loop.toml; do signoff validate $$config || exit 1; done
 
 # MAIN JOB
-# the whole loop from enable at tt: period, R*C, error, power and the 1% R step,
-# without the time limit that the lock bench has in CI
+# the whole loop from enable at tt: period, R*C, error and power, without the
+# time limit that the lock bench has in CI
 lock-tt:
 	signoff sim benches/loop.toml lock --corner tt
 
-# two locks at AVDD 0.15 V each side of tt, too long for CI
+# LONG LOOP RUNS
+# two locks side by side, R and R + 1%, each six envelopes after HOLD
+rstep:
+	signoff sim benches/loop.toml rstep --corner $(CORNER)
+
+# two locks at AVDD 0.15 V each side of the corner supply
 supply:
-	signoff sim benches/loop.toml supply --corner tt
+	signoff sim benches/loop.toml supply --corner $(CORNER)
 
 # TESTS
 unit:

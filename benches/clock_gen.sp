@@ -3,18 +3,19 @@ clock_gen testbench
 * ring period of the corner, picked from the supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot)
 .param tper = {vdd < 3.15 ? 769n : (vdd > 3.45 ? 278n : 500n)}
 .param ten = 1u
-.param tdrop = 66u
-.param trestart = {tdrop + 1u}
-.param tstop = 125u
+* taps stop after ntap periods, once the phase and chopper figures are taken
+.param ntap = {vdd < 3.15 ? 62 : (vdd > 3.45 ? 120 : 84)}
+* EN2 drops about 1 us after HOLD2 has fallen, and the run ends about 1 us
+* after HOLD2 falls again
+.param tdrop = {vdd > 3.45 ? 27.5u : 32u}
+.param tstop = {vdd < 3.15 ? 58.5u : (vdd > 3.45 ? 52u : 59.5u)}
 
 .options num_threads=1 method=gear klu
 
 * SUPPLY AND ENABLE
-* AVDD rises in 0.2 us, EN rises at ten, and EN drops for 1 us at tdrop,
-* which clears READY and restarts the timer
 VDD AVDD 0 PWL(0 0 0.2u {vdd})
 VCG AVDD AVDD_CG 0   ; clock_gen current
-VEN ensrc 0 PWL(0 0 {ten} 0 {ten+5n} {vdd} {tdrop} {vdd} {tdrop+5n} 0 {trestart} 0 {trestart+5n} {vdd})
+VEN ensrc 0 PWL(0 0 {ten} 0 {ten+5n} {vdd})
 REN ensrc EN 1k
 
 XBIAS AVDD 0 EN VBP VBN VSTART READY bias
@@ -22,8 +23,8 @@ XBIAS AVDD 0 EN VBP VBN VSTART READY bias
 * RING TAP STAND-IN
 * 25% ramps and 25% flats through the output resistance of a ring stage. Both
 * taps sit high until the ring starts, as P0 and P2 do while the VCO is off.
-VTA tapa_src 0 PULSE({vdd} 0 {ten+0.2u} {tper/4} {tper/4} {tper/4} {tper})
-VTB tapb_src 0 PULSE({vdd} 0 {ten+0.2u+tper/9} {tper/4} {tper/4} {tper/4} {tper})
+VTA tapa_src 0 PULSE({vdd} 0 {ten+0.2u} {tper/4} {tper/4} {tper/4} {tper} {ntap})
+VTB tapb_src 0 PULSE({vdd} 0 {ten+0.2u+tper/9} {tper/4} {tper/4} {tper/4} {tper} {ntap})
 RTA tapa_src TAPA 50k
 RTB tapb_src TAPB 50k
 CTA TAPA 0 2f   ; tap route
@@ -32,36 +33,45 @@ CTB TAPB 0 2f
 XDUT AVDD_CG 0 EN READY VBN TAPA TAPB PH1 PH1B PH2 PH2B CK CKB HOLD HOLDB clock_gen
 
 * LOADS
-CPH1 PH1 0 15f    ; bridge switch gates and route
-CPH1B PH1B 0 15f
-CPH2 PH2 0 15f
-CPH2B PH2B 0 15f
+CPH1 PH1 0 7f     ; 60 um of route as in fll_top, and one bridge switch gate
+CPH1B PH1B 0 7f
+CPH2 PH2 0 7f
+CPH2B PH2B 0 7f
 CCK CK 0 20f      ; chopper switch gates
 CCKB CKB 0 20f
 CH HOLD 0 20f     ; gm output and loop_cap follower switches
 CHB HOLDB 0 20f
 
-* SUPPLY RAMP WITH EN TIED HIGH
-* AVDD2 ramps in 10 us, EN2 follows it through 1 kOhm, and the timer node
-* starts full as if it had expired before the supply dipped
+* SUPPLY RAMP AND RESTART
+* AVDD2 ramps in 10 us with EN2 on the same ramp, as if tied to AVDD. The
+* timer and the HOLD latch start in the expired state, and READY2 counts as
+* risen once it passes half of AVDD2. Once HOLD2 has fallen, EN2 drops for
+* 1 us at tdrop and the timer must start again. No figure of this instance
+* needs the phases, so its taps sit at AVDD2 as P0 and P2 do while the ring
+* is stopped.
 VDD2 avdd2_src 0 PWL(0 0 10u {vdd})
 RDD2 avdd2_src AVDD2 1
-REN2 AVDD2 EN2 1k
+VEN2 en2_src 0 PWL(0 0 10u {vdd} {tdrop} {vdd} {tdrop+5n} 0 {tdrop+1u} 0 {tdrop+1u+5n} {vdd})
+REN2 en2_src EN2 1k
 XBIAS2 AVDD2 0 EN2 VBP2 VBN2 VSTART2 READY2 bias
-RTA2 tapa_src TAPA2 50k
-RTB2 tapb_src TAPB2 50k
+RTA2 AVDD2 TAPA2 50k
+RTB2 AVDD2 TAPB2 50k
 CTA2 TAPA2 0 2f
 CTB2 TAPB2 0 2f
 XDUT2 AVDD2 0 EN2 READY2 VBN2 TAPA2 TAPB2 PH1_2 PH1B_2 PH2_2 PH2B_2 CK_2 CKB_2 HOLD2 HOLDB2 clock_gen
-CPH1_2 PH1_2 0 15f
-CPH1B_2 PH1B_2 0 15f
-CPH2_2 PH2_2 0 15f
-CPH2B_2 PH2B_2 0 15f
+CPH1_2 PH1_2 0 7f
+CPH1B_2 PH1B_2 0 7f
+CPH2_2 PH2_2 0 7f
+CPH2B_2 PH2B_2 0 7f
 CCK_2 CK_2 0 20f
 CCKB_2 CKB_2 0 20f
 CH2 HOLD2 0 20f
 CHB2 HOLDB2 0 20f
-.ic v(xdut2.tmr)={vdd}
+* The cap_cmim model holds its charge on an inner node behind 55 mOhm, so the
+* timer and latch nodes need that node set too. Both are clamped towards
+* AVDD2 by the drain junctions as soon as the run starts.
+.ic v(xdut2.tmr)={vdd} v(xdut2.xtcap.1)={vdd} v(xdut2.xcn_tmr.1)={vdd}
+.ic v(xdut2.det)={vdd} v(xdut2.xcn_det.1)={vdd}
 
 .tran 2n {tstop} 0 1n uic
 
@@ -84,19 +94,26 @@ echo "idle_na = $&idle_na"
 * hold time after READY
 meas tran tr1 when v(READY)=$&half rise=1
 meas tran th1 when v(HOLD)=$&half fall=1
-meas tran tr2 when v(READY)=$&half rise=2
-meas tran th2 when v(HOLD)=$&half fall=2
 let hold_us = (th1 - tr1)*1e6
-let hold_restart_us = (th2 - tr2)*1e6
 echo "hold_us = $&hold_us"
+
+* restart of the same instance after EN2 dropped
+meas tran tr2 when v(READY2)=$&half rise=2
+meas tran th2 when v(HOLD2)=$&half fall=1 td=$&tr2
+let hold_restart_us = (th2 - tr2)*1e6
 echo "hold_restart_us = $&hold_restart_us"
 
-* supply ramp, HOLD must be high when READY2 rises and fall once after it
-meas tran tr3 when v(READY2)=$&half rise=1
+* supply ramp, HOLD2 must be high against AVDD2 when READY2 rises
+let ready2_rel = v(READY2) - 0.5*v(AVDD2)
+meas tran tr3 when ready2_rel=0 rise=1 td=1u
 meas tran hold2_at_ready find v(HOLD2) at=$&tr3
+meas tran avdd2_at_ready find v(AVDD2) at=$&tr3
 meas tran th3 when v(HOLD2)=$&half fall=1 td=$&tr3
 let hold_ramp_us = (th3 - tr3)*1e6
-if hold2_at_ready < half
+if hold2_at_ready < 0.9*avdd2_at_ready
+  let hold_ramp_us = 0
+end
+if th3 > tr2
   let hold_ramp_us = 0
 end
 echo "hold_ramp_us = $&hold_ramp_us"

@@ -8,33 +8,63 @@ VDV dvdd 0 {dvdd}
 VEN en_src 0 pwl(0 0 100n 0 105n {vdd})
 REN en_src en 1k
 CEN en 0 10f
-* VCTRL for f0 with the ring routes of fll_top, 3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot
-VC vctrl_src 0 {vdd < 3.15 ? 0.96 : (vdd > 3.45 ? 0.9 : 0.925)}
+* VCTRL for f0 with the ring loads of fll_top, 3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot
+VC vctrl_src 0 {vdd < 3.15 ? 0.894 : (vdd > 3.45 ? 0.8125 : 0.8515)}
 RC vctrl_src vctrl 10k
-CC vctrl 0 1p
+CC vctrl 0 600p  ; CLPF, so the ring kickback moves VCTRL no more than in the loop
 
 * RING AND DUT
 XVCO avdd 0 en vctrl p0 p1 p2 p3 p4 p5 p6 p7 p8 vco
 
 * RING ROUTES
-* about 40 um from each ring node to level_down, as in fll_top
-CWP0 p0 0 4f
-CWP1 p1 0 4f
-CWP2 p2 0 4f
-CWP3 p3 0 4f
-CWP4 p4 0 4f
-CWP5 p5 0 4f
-CWP6 p6 0 4f
-CWP7 p7 0 4f
-CWP8 p8 0 4f
+* about 20 um from each ring node to level_down, as in fll_top
+CWP0 p0 0 2f
+CWP1 p1 0 2f
+CWP2 p2 0 2f
+CWP3 p3 0 2f
+CWP4 p4 0 2f
+CWP5 p5 0 2f
+CWP6 p6 0 2f
+CWP7 p7 0 2f
+CWP8 p8 0 2f
 
-* CLOCK_GEN TAP INPUTS
-XTAPAN tapa p0 0 0 sg13_hv_nmos w=0.3u l=0.45u
-XTAPAP tapa p0 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
-CTAPA tapa 0 1f
-XTAPBN tapb p2 0 0 sg13_hv_nmos w=0.3u l=0.45u
-XTAPBP tapb p2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
-CTAPB tapb 0 1f
+* BIAS
+* enabled from the start and guided to its running point, for VBN of the tap stages
+VENB enb_src 0 {vdd}
+RENB enb_src enb 1k
+XBIAS avdd 0 enb vbp vbn vstart ready bias
+.nodeset v(vbp)={vdd-0.8} v(vbn)=0.64 v(xbias.kick)=0
+* ring nodes as EN low holds them
+.nodeset v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(p6)={vdd} v(p7)=0 v(p8)={vdd}
+
+* CLOCK_GEN TAP STAGES
+* copies of the two starved tap stages of clock_gen and their bias pair, with
+* the reset pull-down off as it is while the loop runs
+XCGBN cgvbp vbn 0 0 sg13_hv_nmos w=0.3u l=4u
+XCGBP cgvbp cgvbp avdd avdd sg13_hv_pmos w=0.3u l=4u
+Cw_cgvbp cgvbp 0 1f
+XCn_cgvbp cgvbp 0 cap_cmim w=1.6u l=1.6u
+.subckt tap_stage avdd vbp vbn tap
+XPS pu vbp avdd avdd sg13_hv_pmos w=0.3u l=0.6u
+XPB pu y avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+XPI x tap pu avdd sg13_hv_pmos w=0.3u l=0.4u
+XNI x tap pd 0 sg13_hv_nmos w=0.3u l=0.45u
+XNS pd vbn 0 0 sg13_hv_nmos w=0.6u l=0.45u
+XNB pd y 0 0 sg13_hv_nmos w=0.3u l=0.45u
+XNR x 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+XYP y x avdd avdd sg13_hv_pmos w=0.3u l=2u
+XYN y x 0 0 sg13_hv_nmos w=0.3u l=4u
+Cw_x x 0 1f
+XCn_x x 0 cap_cmim w=1.6u l=1.6u
+Cw_y y 0 1f
+XCn_y y 0 cap_cmim w=1.6u l=1.6u
+Cw_pu pu 0 1f
+XCn_pu pu 0 cap_cmim w=1.6u l=1.6u
+Cw_pd pd 0 1f
+XCn_pd pd 0 cap_cmim w=1.6u l=1.6u
+.ends tap_stage
+XTAPA avdd cgvbp vbn p0 tap_stage
+XTAPB avdd cgvbp vbn p2 tap_stage
 
 XDUT dvdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 level_down
 
@@ -51,7 +81,8 @@ XFF7 ph7 dvdd 0 counter_load
 XFF8 ph8 dvdd 0 counter_load
 
 .save v(dvdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) i(VDV)
-.tran 5n 4.6u
+* a step above 1 ns lets a Newton iterate of the ring run away at ff_hot, as in the loop
+.tran 2n 4.6u 0 1n
 .control
 run
 

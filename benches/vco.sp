@@ -1,4 +1,5 @@
 vco block testbench: frequency against VCTRL, f0 point, supply and edge spacing
+.include $ROOT/benches/counter_load.sp
 .options num_threads=1
 
 * SUPPLIES
@@ -13,7 +14,7 @@ CEN en 0 10f  ; EN route to the bias block
 VC vctrl_src 0 dc 1.0
 RC vctrl_src vctrl 10k
 RSTART vstart vctrl 1e12  ; set to 10k and RC to 1e12 for the VSTART run
-CC vctrl 0 1p
+CC vctrl 0 600p  ; CLPF, so the ring kickback moves VCTRL no more than in the loop
 
 * BIAS
 * The bias block is enabled from the start and guided to its running point, so
@@ -22,29 +23,62 @@ VENB enb_src 0 {vdd}
 RENB enb_src enb 1k
 XBIAS avdd 0 enb vbp vbn vstart ready bias
 .nodeset v(vbp)={vdd-0.8} v(vbn)=0.64 v(xbias.kick)=0
+* ring nodes as EN low holds them
+.nodeset v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(p6)={vdd} v(p7)=0 v(p8)={vdd}
 
 XDUT avdd_vco 0 en vctrl p0 p1 p2 p3 p4 p5 p6 p7 p8 vco
 
-* LEVEL_DOWN INPUTS ON DVDD
-.subckt unit_input in supply out
-XMN out in 0 0 sg13_hv_nmos w=0.3u l=0.45u
-XMP out in supply supply sg13_hv_pmos w=0.3u l=0.4u
-CW in 0 2f  ; route to the input, about 20 um at 0.1 fF/um
-CO out 0 2f  ; flip-flop D pin
-.ends unit_input
-XL0 p0 dvdd ph0 unit_input
-XL1 p1 dvdd ph1 unit_input
-XL2 p2 dvdd ph2 unit_input
-XL3 p3 dvdd ph3 unit_input
-XL4 p4 dvdd ph4 unit_input
-XL5 p5 dvdd ph5 unit_input
-XL6 p6 dvdd ph6 unit_input
-XL7 p7 dvdd ph7 unit_input
-XL8 p8 dvdd ph8 unit_input
+* RING LOADS
+* as in fll_top: 2 fF routes, level_down with a flip-flop D pin on every
+* phase, and the clock_gen tap stages on P0 and P2
+CWP0 p0 0 2f
+CWP1 p1 0 2f
+CWP2 p2 0 2f
+CWP3 p3 0 2f
+CWP4 p4 0 2f
+CWP5 p5 0 2f
+CWP6 p6 0 2f
+CWP7 p7 0 2f
+CWP8 p8 0 2f
+XLD dvdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 level_down
+XFF0 ph0 dvdd 0 counter_load
+XFF1 ph1 dvdd 0 counter_load
+XFF2 ph2 dvdd 0 counter_load
+XFF3 ph3 dvdd 0 counter_load
+XFF4 ph4 dvdd 0 counter_load
+XFF5 ph5 dvdd 0 counter_load
+XFF6 ph6 dvdd 0 counter_load
+XFF7 ph7 dvdd 0 counter_load
+XFF8 ph8 dvdd 0 counter_load
 
-* CLOCK_GEN TAP INPUTS ON AVDD
-XTAPA p0 avdd tapa_out unit_input
-XTAPB p2 avdd tapb_out unit_input
+* CLOCK_GEN TAP STAGES
+* copies of the two starved tap stages of clock_gen and their bias pair, with
+* the reset pull-down off as it is while the loop runs
+XCGBN cgvbp vbn 0 0 sg13_hv_nmos w=0.3u l=4u
+XCGBP cgvbp cgvbp avdd avdd sg13_hv_pmos w=0.3u l=4u
+Cw_cgvbp cgvbp 0 1f
+XCn_cgvbp cgvbp 0 cap_cmim w=1.6u l=1.6u
+.subckt tap_stage avdd vbp vbn tap
+XPS pu vbp avdd avdd sg13_hv_pmos w=0.3u l=0.6u
+XPB pu y avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+XPI x tap pu avdd sg13_hv_pmos w=0.3u l=0.4u
+XNI x tap pd 0 sg13_hv_nmos w=0.3u l=0.45u
+XNS pd vbn 0 0 sg13_hv_nmos w=0.6u l=0.45u
+XNB pd y 0 0 sg13_hv_nmos w=0.3u l=0.45u
+XNR x 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+XYP y x avdd avdd sg13_hv_pmos w=0.3u l=2u
+XYN y x 0 0 sg13_hv_nmos w=0.3u l=4u
+Cw_x x 0 1f
+XCn_x x 0 cap_cmim w=1.6u l=1.6u
+Cw_y y 0 1f
+XCn_y y 0 cap_cmim w=1.6u l=1.6u
+Cw_pu pu 0 1f
+XCn_pu pu 0 cap_cmim w=1.6u l=1.6u
+Cw_pd pd 0 1f
+XCn_pd pd 0 cap_cmim w=1.6u l=1.6u
+.ends tap_stage
+XTAPA avdd cgvbp vbn p0 tap_stage
+XTAPB avdd cgvbp vbn p2 tap_stage
 
 * R*C REFERENCE
 * The transducer and the switched capacitor are simulated at the corner, so f0
@@ -52,7 +86,7 @@ XTAPB p2 avdd tapb_out unit_input
 VRREF rref 0 {vdd/2}
 XRREF rref 0 0 rhigh w=2u l=1412u  ; 1.00 MOhm at tt
 VCREF cref 0 pwl(0 0 1u 1)
-XCREF cref 0 cap_cmim w=18.2u l=18.2u  ; 0.500 pF at tt
+XCREF cref 0 cap_cmim w=18.26u l=18.26u  ; the bridge C, 0.503 pF at tt
 
 .save v(avdd) v(en) v(vstart) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
 + i(vamp) i(vrref) i(vcref)

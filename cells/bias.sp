@@ -9,15 +9,8 @@ XMENN ENB EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XMP1 VBP VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
 XMP2 VBN VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
 XMN1 VBN VBN AVSS AVSS sg13_hv_nmos w=1u l=4u
-* eight separate units against one, ln(8) sets the PTAT drop on RS
-XMN2A VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
-XMN2B VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
-XMN2C VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
-XMN2D VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
-XMN2E VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
-XMN2F VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
-XMN2G VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
-XMN2H VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u
+* eight units against one, ln(8) sets the PTAT drop on RS
+XMN2 VBP VBN SRC AVSS sg13_hv_nmos w=1u l=4u m=8
 XRS SRC AVSS AVSS rppd w=0.5u l=1650u
 
 * POWER-DOWN
@@ -48,9 +41,9 @@ XMRON READY READYB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 * copy of the VCO input device on a share of the reference current; VGS falls
 * and the PTAT drop on rppd rises with temperature, which follows the VCTRL the
 * VCO needs for f0 over the corners
-XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=0.7u l=4u  ; about 70 nA at tt
+XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=0.8u l=4u  ; about 80 nA at tt
 XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=4u  ; same as the VCO input device
-XRV VR AVSS AVSS rppd w=0.5u l=5100u  ; PTAT share of VSTART, fitted with XMVP over the corners
+XRV VR AVSS AVSS rppd w=0.5u l=4000u  ; PTAT share of VSTART, fitted with XMVP over the corners
 
 * WIRE LOADS
 * about 10 um of route at 0.1 fF/um on each inner net

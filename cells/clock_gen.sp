@@ -10,23 +10,23 @@
 * stage after the first is clocked by QB and Q of the one before, and QB
 * switches first, so the two gates overlap by one inverter delay at most,
 * far less than the loop delay through three inverters. The storage
-* inverters and keepers are long: the stage regenerates slowly, so its
+* inverters and keepers are long, so the stage regenerates slowly and its
 * storage nodes never run ahead of the time step (see NODE CAPACITORS).
 .subckt clock_gen_toggle SLN SLNB MAN MANB Q QB AVDD AVSS
 XMTN m MAN Q AVSS sg13_hv_nmos w=0.3u l=0.45u
 XMTP m MANB Q AVDD sg13_hv_pmos w=0.3u l=0.4u
-XMIP mk m AVDD AVDD sg13_hv_pmos w=0.3u l=2u     ; slow storage inverter
-XMIN mk m AVSS AVSS sg13_hv_nmos w=0.3u l=2u
-XMKP m mk AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; keeper against leakage only
-XMKN m mk AVSS AVSS sg13_hv_nmos w=0.3u l=8u
+XMIP mk m AVDD AVDD sg13_hv_pmos w=0.3u l=1u     ; slow storage inverter, 4:1 over the keeper
+XMIN mk m AVSS AVSS sg13_hv_nmos w=0.3u l=1u
+XMKP m mk AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; keeper against leakage only
+XMKN m mk AVSS AVSS sg13_hv_nmos w=0.3u l=4u
 XSTN s SLN mk AVSS sg13_hv_nmos w=0.3u l=0.45u
 XSTP s SLNB mk AVDD sg13_hv_pmos w=0.3u l=0.4u
-XSIP QB s AVDD AVDD sg13_hv_pmos w=0.3u l=2u     ; slow storage inverter
-XSIN QB s AVSS AVSS sg13_hv_nmos w=0.3u l=2u
-XSKP s QB AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; keeper against leakage only
-XSKN s QB AVSS AVSS sg13_hv_nmos w=0.3u l=8u
-XOP Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XON Q QB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XSIP QB s AVDD AVDD sg13_hv_pmos w=0.3u l=1u     ; slow storage inverter, 4:1 over the keeper
+XSIN QB s AVSS AVSS sg13_hv_nmos w=0.3u l=1u
+XSKP s QB AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; keeper against leakage only
+XSKN s QB AVSS AVSS sg13_hv_nmos w=0.3u l=4u
+XOP Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=1u     ; as slow as the storage inverters
+XON Q QB AVSS AVSS sg13_hv_nmos w=0.3u l=1u
 Cw_m m AVSS 1f   ; 10 um at 0.1 fF/um
 XCn_m m AVSS cap_cmim w=1.6u l=1.6u
 Cw_mk mk AVSS 1f
@@ -57,23 +57,21 @@ Cw_vbp vbp AVSS 1f
 XCn_vbp vbp AVSS cap_cmim w=1.6u l=1.6u
 
 * RESET
-* rst is high while EN or READY is low
-XRP1 rst EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XRP2 rst READY AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
-XRN1 rst EN rn AVSS sg13_hv_nmos w=0.3u l=0.45u
-XRN2 rn READY AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+* READY is low whenever EN is low, so READY alone sets the reset
+XRP rst READY AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
+XRN rst READY AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 Cw_rst rst AVSS 1f
 XCn_rst rst AVSS cap_cmim w=1.6u l=1.6u
-Cw_rn rn AVSS 1f
-XCn_rn rn AVSS cap_cmim w=1.6u l=1.6u
 
 * TAP STAGES
 * One unit inverter gate on each tap, starved at both rails, so the crowbar
 * current on the slow ring edge stays at the starve current. The boost beside
 * each starver is switched on by y once x has moved and latches the stage, so
 * x settles quickly at the end of the edge. Both stages trip at the same
-* points, so their offset drops out of the gap.
-XPSA pua vbp AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u   ; starve, about 1.4 uA
+* points, so their offset drops out of the gap. The y inverter must stay weak.
+* With L = 1u and 2u the stage regenerated within one time step and the run
+* stopped on a NaN, and starving y from pu and pd let y follow the starve node.
+XPSA pua vbp AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u   ; starve, about 0.45 uA, near the NMOS side
 XPBA pua ya AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; boost
 XPIA xa TAPA pua AVDD sg13_hv_pmos w=0.3u l=0.4u    ; unit input
 XNIA xa TAPA pda AVSS sg13_hv_nmos w=0.3u l=0.45u   ; unit input
@@ -82,7 +80,7 @@ XNBA pda ya AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; boost
 XNRA xa rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; rests in PH1 while in reset
 XYAP ya xa AVDD AVDD sg13_hv_pmos w=0.3u l=2u       ; weak, limits crowbar on the slow part of x
 XYAN ya xa AVSS AVSS sg13_hv_nmos w=0.3u l=4u       ; weak, limits crowbar on the slow part of x
-XPSB pub vbp AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u   ; starve, about 1.4 uA
+XPSB pub vbp AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u   ; starve, about 0.45 uA, near the NMOS side
 XPBB pub yb AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; boost
 XPIB xb TAPB pub AVDD sg13_hv_pmos w=0.3u l=0.4u    ; unit input
 XNIB xb TAPB pdb AVSS sg13_hv_nmos w=0.3u l=0.45u   ; unit input
@@ -154,17 +152,20 @@ XCn_k2 k2 AVSS cap_cmim w=1.6u l=1.6u
 * tmr ramps from zero on a bias current once the reset is released. The
 * trip point sits two PMOS source-gate drops below AVDD, which falls at the
 * slow, cold corner where the current is smallest and so keeps the time
-* within 30 to 50 us over the corners.
+* within 20 to 35 us over the corners.
 XTC tmr vbp AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; about 20 nA charge current
 XTR tmr rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u  ; reset
-XTCAP tmr AVSS cap_cmim w=17u l=17u                ; sets the hold time
+XTCAP tmr AVSS cap_cmim w=13u l=13u                ; sets the hold time, about 25 us at tt
 XCD sh sh AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u     ; first source-gate drop
 XCI cmp tmr sh AVDD sg13_hv_pmos w=0.3u l=0.4u     ; second drop, comparator input
 XCS cmp VBN AVSS AVSS sg13_hv_nmos w=0.3u l=4u     ; about 40 nA sink
 XDN det cmp AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XDL det vbp AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; about 40 nA load
-* feedback latches the expired state, and only the reset can clear it
+* Feedback latches the expired state. XDR clears it from the reset directly,
+* so HOLD is asserted while READY is low whatever state tmr and the latch
+* power up in, and before the bias currents exist.
 XDF det HOLD AVDD AVDD sg13_hv_pmos w=0.3u l=4u    ; L=4u so the reset wins
+XDR det rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u  ; reset
 XHP HOLD det AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XHN HOLD det AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XHBP HOLDB HOLD AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u

@@ -1,11 +1,7 @@
 .subckt gm_cell AVDD AVSS INP INN CK CKB HOLD HOLDB VBP VBN OUT
 
 * TAIL
-XMT1 TAIL VBP AVDD AVDD sg13_hv_pmos w=1u l=4u  ; unit current sources, 5 x IU
-XMT2 TAIL VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
-XMT3 TAIL VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
-XMT4 TAIL VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
-XMT5 TAIL VBP AVDD AVDD sg13_hv_pmos w=1u l=4u
+XMT TAIL VBP AVDD AVDD sg13_hv_pmos w=1u l=4u m=5  ; five unit current sources, 5 x IU
 
 * CLOCK INVERTERS
 * The input TGs take their PMOS gates from local inverters rather than from the

@@ -6,7 +6,7 @@ XMENN ENB EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * V-TO-I
 XMVIEN VBP EN DRN AVSS sg13_hv_nmos w=0.3u l=0.45u
-XMVI DRN VCTRL SRC AVSS sg13_hv_nmos w=1u l=4u  ; W/L 0.25 sets VCTRL near 0.9 V at f0
+XMVI DRN VCTRL SRC AVSS sg13_hv_nmos w=1u l=4u  ; W/L 0.25 sets VCTRL near 0.85 V at f0
 XRDEG SRC AVSS AVSS rhigh w=0.5u l=1760u  ; 5.7 MOhm at tt, 0.22 V across it at f0
 
 * BIAS MIRRORS

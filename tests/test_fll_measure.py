@@ -120,6 +120,52 @@ def test_hold_figures_at_the_falling_edge():
     assert figures["hold_vlpf_error_mv"] == pytest.approx(30, abs=0.01)
 
 
+# EARLY STOP
+
+def check(periods, hold_end=20e-6, imbalance=0.0):
+    time, clock = square(periods)
+    waves = waves_for(time, clock, hold_end=hold_end, imbalance=imbalance)
+    return fm.lock_check(time, waves["clock"], waves["hold"], waves["bridge_error"], VDD, T_ENABLE)
+
+
+def settling(count, error=0.01, envelope=70, period=500e-9):
+    return [period * (1 + error * np.exp(-k / envelope)) for k in range(count)]
+
+
+def test_settling_run_stops_once_its_drift_is_small():
+    # 1% decaying over 70 periods: the drift a window, 0.37 of the error, reaches
+    # 0.03% about 240 periods in, the error then being 0.03% to 0.1%
+    assert check(settling(200)).locked is False
+    result = check(settling(320))
+    assert result.locked is True
+    assert result.hold_end == pytest.approx(20e-6, abs=1e-9)
+    assert 0 < -result.drift <= fm.STOP_DRIFT
+
+
+def test_no_stop_before_hold_falls():
+    result = check([500e-9] * 300, hold_end=1.0)
+    assert result.locked is False and result.hold_end is None
+
+
+def test_no_stop_with_too_few_windows_after_hold():
+    result = check([500e-9] * 120, hold_end=20e-6)
+    assert result.locked is False and result.drift is None
+
+
+def test_overshoot_peak_is_not_a_stop():
+    # a slow hump 0.2% high whose top lies between the last two windows: they
+    # agree, the first does not
+    periods = [500e-9 * (1 + 2e-3 * np.exp(-((k - 168) / 40) ** 2)) for k in range(200)]
+    result = check(periods, hold_end=T_ENABLE + 1e-6)
+    assert abs(result.drift) <= fm.STOP_DRIFT
+    assert result.locked is False
+
+
+@pytest.mark.parametrize("imbalance", [6e-3, -6e-3])
+def test_unbalanced_bridge_is_no_stop(imbalance):
+    assert check([500e-9] * 200, imbalance=imbalance).locked is False
+
+
 # BOTH ORDERS
 
 @pytest.mark.parametrize("order", [("locked", "drifting"), ("drifting", "locked")])
@@ -202,16 +248,29 @@ def test_run_cut_short_fails(tmp_path, monkeypatch):
     assert measure(tmp_path, "mismatch", monkeypatch) == 1
 
 
-def test_lock_prints_step_and_figures(tmp_path, monkeypatch, capsys):
+def test_lock_prints_figures_without_step(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "a", [500e-9] * 200)
-    write_run(tmp_path, "b", [505e-9] * 200, params={"r_dc": 1.01e6})
     assert measure(tmp_path, "lock", monkeypatch) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["period_error_pct"]) == pytest.approx(0, abs=1e-6)
-    assert float(figures["period_step_pct"]) == pytest.approx(1.0, abs=1e-4)
     assert float(figures["analog_power_uw"]) == pytest.approx(6.6, rel=1e-6)
     assert float(figures["current_vco_ua"]) == pytest.approx(1.25, rel=1e-6)
     assert figures["locked"] == "1"
+    assert "period_step_pct" not in figures
+
+
+def test_rstep_prints_step(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "a", [500e-9] * 200)
+    write_run(tmp_path, "b", [505e-9] * 200, params={"r_dc": 1.01e6})
+    assert measure(tmp_path, "rstep", monkeypatch) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["period_step_pct"]) == pytest.approx(1.0, abs=1e-4)
+    assert figures["locked"] == "1"
+
+
+def test_rstep_without_second_run_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, "a", [500e-9] * 200)
+    assert measure(tmp_path, "rstep", monkeypatch) == 1
 
 
 def test_columns_that_do_not_match_the_wave_fail(tmp_path, monkeypatch):
@@ -238,10 +297,11 @@ def test_top_without_blocks_fails():
 
 
 def test_deck_carries_the_step_and_the_netlist():
-    deck, columns = lb.lock_deck("/h/header.spice", "/h/cells.spice", "b", lb.R_STEP, 0.0, 6)
+    deck, vectors, columns = lb.lock_deck("/h/header.spice", "/h/cells.spice", "b", lb.R_STEP, 0.0)
     assert columns[0] == "clock" and "current_vco" in columns
+    assert vectors[0] == "v(xtop.phi2)" and len(vectors) == len(columns)
     assert deck.splitlines()[0].startswith("fll_top lock run b")
     assert ".include /h/cells.spice" in deck
     assert ".param rscale=1.01" in deck
     assert "$ROOT" not in deck
-    assert "fll_params_b.txt" in deck and "fll_wave_b.txt" in deck
+    assert ".control" not in deck

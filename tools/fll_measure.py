@@ -1,12 +1,17 @@
 """Period, lock and power figures of the frequency-locked loop from an ngspice run."""
 
 import math
+from collections import namedtuple
 
 import numpy as np
 
 LOCK_TOLERANCE = 1e-3      # lock: the period stays within 0.1% of its final value
 CHOPPER_PERIODS = 8        # SC periods in one chopper period
+WINDOW = 32                # SC periods in one period measurement, four chopper periods
 BALANCE_TOLERANCE = 5e-3   # bridge balanced: mean VA - VB within 5 mV
+STOP_DRIFT = 3e-4          # early stop: last window within 0.03% of the one before
+
+LockCheck = namedtuple("LockCheck", "locked hold_end drift")
 
 
 class MeasureError(Exception):
@@ -110,7 +115,29 @@ def falling_edge_after(time, signal, threshold, after):
     return edges[0]
 
 
-def run_figures(time, waves, params, window=64):
+def lock_check(time, clock, hold, bridge_error, vdd, t_enable, window=WINDOW, tolerance=STOP_DRIFT):
+    """Whether a run may stop: three windows after HOLD fell, the last within
+    tolerance of the one before and within twice that of the first, and the
+    bridge balanced over the last. While the error decays by R*Cf, a drift of
+    0.03% a window leaves about 0.08% to go, inside the 0.1% lock; the first
+    window keeps a slow overshoot peak from passing as a lock."""
+    try:
+        hold_end = falling_edge_after(time, hold, vdd / 2, t_enable)
+    except MeasureError:
+        return LockCheck(False, None, None)
+    edges = rising_edges(time, clock, vdd / 2)
+    edges = edges[edges > hold_end]
+    if len(edges) < 3 * window + 1:
+        return LockCheck(False, hold_end, None)
+    first, previous, last = (window_period(edges, window, offset=k * window) for k in (2, 1, 0))
+    drift = float(last / previous - 1)
+    imbalance = average_over(time, bridge_error, edges[-1 - window], edges[-1])
+    locked = bool(abs(drift) <= tolerance and abs(last / first - 1) <= 2 * tolerance
+                  and abs(imbalance) <= BALANCE_TOLERANCE)
+    return LockCheck(locked, hold_end, drift)
+
+
+def run_figures(time, waves, params, window=WINDOW):
     """Figures of one lock run from enable: waves holds clock, avdd_current,
     dvdd_current, hold, vlpf_error (VLPF - VSTART), bridge_error (VA - VB) and
     current_BLOCK, the current into the supply pin of each block."""

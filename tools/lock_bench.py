@@ -6,6 +6,7 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fll_measure as fm  # noqa: E402
@@ -15,14 +16,13 @@ TOP = os.path.join(ROOT, "cells", "fll_top.sp")
 FIXTURE = os.path.join(ROOT, "benches", "loop_fixture.sp")
 
 T_ENABLE = 2e-6          # EN edge in the fixture
-START_ALLOWANCE = 60e-6  # bias start and HOLD, the longest allowed
+START_ALLOWANCE = 45e-6  # bias start and HOLD, the longest allowed
 CF_OVER_C = 70           # settling envelope R*Cf in SC periods, Cf/C at tt and above
-R_STEP = 1.01            # transducer step of the second lock
+R_STEP = 1.01            # transducer step of the second run
 SUPPLY_STEP = 0.15       # AVDD offset each side of the corner supply
 
 # Larger steps let a Newton iterate of the PSP models run away (NaN, then
-# "timestep too small"). 1 ns runs through at tt; ss_cold and ff_hot still
-# stop at times (doc/failures.md).
+# "timestep too small"), so every loop run keeps the 1 ns cap.
 MAX_STEP = "1n"
 
 # columns of the wave file ahead of the block currents
@@ -34,15 +34,19 @@ WAVES = {
     "vlpf_error": "vlpf_error",
     "bridge_error": "bridge_error",
 }
+CHECK_WAVES = ["v(xtop.phi2)", "v(xtop.hold)", "v(xtop.va)", "v(xtop.vb)"]
 
 # RUNS OF A MODE
-# Each run is (tag, rscale, avdd offset). The envelopes count from the end of the
-# start allowance. Two locks that start alike share their settling residue, so
-# five envelopes leave the R step within a few 0.01%.
+# Each run is (tag, rscale, avdd offset). Every run is paused once a window
+# (fm.WINDOW SC periods) to look at HOLD and the period. A run ends a number of
+# envelopes after HOLD falls; a mode with early stop ends sooner, at the first
+# pause where fm.lock_check holds. The R step and the supply runs need both
+# periods settled to a few 0.001%, so they always run their six envelopes.
 MODES = {
-    "lock": {"runs": [("a", 1.0, 0.0), ("b", R_STEP, 0.0)], "envelopes": 5},
-    "mismatch": {"runs": [("a", 1.0, 0.0)], "envelopes": 4},
-    "supply": {"runs": [("a", 1.0, -SUPPLY_STEP), ("b", 1.0, SUPPLY_STEP)], "envelopes": 5},
+    "lock": {"runs": [("a", 1.0, 0.0)], "envelopes": 6, "early_stop": True},
+    "mismatch": {"runs": [("a", 1.0, 0.0)], "envelopes": 6, "early_stop": True},
+    "rstep": {"runs": [("a", 1.0, 0.0), ("b", R_STEP, 0.0)], "envelopes": 6, "early_stop": False},
+    "supply": {"runs": [("a", 1.0, -SUPPLY_STEP), ("b", 1.0, SUPPLY_STEP)], "envelopes": 6, "early_stop": False},
 }
 
 
@@ -67,36 +71,8 @@ def probed_top(text):
     return "\n".join(lines), blocks
 
 
-def control_block(tag, envelopes, vectors):
-    waves = " ".join(vectors)
-    return f"""
-.control
-* a short run gives R*C of the instances, which sets the stop time
-tran 1n 20n 0 1n uic
-let rc = @n.xtop.xbridge.xr.nr1[r_dc]*@c.xtop.xbridge.xc.c1[capacitance]
-let tstop_run = {T_ENABLE + START_ALLOWANCE} + {envelopes}*{CF_OVER_C}*rc
-set tstopv = "$&tstop_run"
-destroy all
-reset
-
-tran 2n $tstopv 0 {MAX_STEP} uic
-let rdc = @n.xtop.xbridge.xr.nr1[r_dc]
-let cap = @c.xtop.xbridge.xc.c1[capacitance]
-let vlpf_error = v(xtop.vlpf) - v(xtop.vstart)
-let bridge_error = v(xtop.va) - v(xtop.vb)
-echo "vdd = $&avdd_value" > fll_params_{tag}.txt
-echo "dvdd = $&dvdd" >> fll_params_{tag}.txt
-echo "r_dc = $&rdc" >> fll_params_{tag}.txt
-echo "cap = $&cap" >> fll_params_{tag}.txt
-echo "t_enable = {T_ENABLE}" >> fll_params_{tag}.txt
-echo "t_stop = $tstopv" >> fll_params_{tag}.txt
-wrdata fll_wave_{tag}.txt {waves}
-.endc
-"""
-
-
-def lock_deck(header, netlist, tag, rscale, avdd_offset, envelopes):
-    """The deck of one run, and the names of its wave columns."""
+def lock_deck(header, netlist, tag, rscale, avdd_offset):
+    """The circuit of one run, and the vectors and names of its wave columns."""
     with open(TOP) as handle:
         top, blocks = probed_top(handle.read())
     with open(FIXTURE) as handle:
@@ -115,38 +91,146 @@ def lock_deck(header, netlist, tag, rscale, avdd_offset, envelopes):
         ".csparam dvdd={dvdd}",
         fixture,
         ".save " + " ".join(vector for _, vector in blocks),
-        control_block(tag, envelopes, vectors),
         ".end",
     ]
-    return "\n".join(lines), columns
+    return "\n".join(lines), vectors, columns
 
 
-def run_all(directory, decks):
-    """Starts every deck as its own single-thread ngspice and waits for all."""
-    processes = []
+# RUNNING NGSPICE
+# Each run is one single-thread ngspice in pipe mode, so the transient can be
+# paused, looked at and resumed. A command batch ends with an echo of a marker.
+
+CHILDREN = []
+
+
+class Simulator:
+    def __init__(self, directory, tag):
+        self.directory = directory
+        self.tag = tag
+        self.log = open(os.path.join(directory, f"lock_{tag}.log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"lock_{tag}.sp"], cwd=directory,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        CHILDREN.append(self.process)
+
+    def send(self, *commands):
+        """Runs the commands and returns the '@@ key value' lines they echo."""
+        values = {}
+        try:
+            for command in commands + ("echo @@end",):
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise fm.MeasureError(f"ngspice of run {self.tag} has exited; see lock_{self.tag}.log")
+        for line in self.process.stdout:
+            self.log.write(line)
+            text = line.strip()
+            if text == "@@end":
+                self.log.flush()
+                return values
+            if text.startswith("@@"):
+                key, _, value = text[2:].partition(" ")
+                values[key] = value.strip()
+        raise fm.MeasureError(f"ngspice of run {self.tag} has exited; see lock_{self.tag}.log")
+
+    def number(self, values, key):
+        try:
+            return float(values[key])
+        except (KeyError, ValueError):
+            raise fm.MeasureError(f"run {self.tag}: ngspice gave no number for {key}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+def simulate(directory, tag, vectors, columns, envelopes, early_stop):
+    """One run from zero: pauses once a window, stops, writes the wave and parameter files."""
+    simulator = Simulator(directory, tag)
+    try:
+        # a short run gives R*C of the instances, which sets the window
+        values = simulator.send(
+            f"tran 1n 20n 0 {MAX_STEP} uic",
+            "let rdc = @n.xtop.xbridge.xr.nr1[r_dc]",
+            "let cap = @c.xtop.xbridge.xc.c1[capacitance]",
+            "echo @@rdc $&rdc", "echo @@cap $&cap", "echo @@vdd $&avdd_value", "echo @@dvdd $&dvdd",
+            "destroy all", "reset")
+        params = {key: simulator.number(values, key) for key in ("rdc", "cap", "vdd", "dvdd")}
+        rc = params["rdc"] * params["cap"]
+        if not rc > 0:
+            raise fm.MeasureError(f"run {tag}: R*C is not positive")
+
+        pause = fm.WINDOW * rc
+        limit = T_ENABLE + START_ALLOWANCE + envelopes * CF_OVER_C * rc
+        target = T_ENABLE + pause
+        command = f"tran 2n {limit:.6g} 0 {MAX_STEP} uic"
+        stop = None
+        while True:
+            values = simulator.send(f"stop when time > {target:.6g}", command,
+                                    "let tnow = time[length(time)-1]", "echo @@now $&tnow")
+            now = simulator.number(values, "now")
+            if now < min(target, limit) * (1 - 1e-6):
+                raise fm.MeasureError(f"run {tag} stopped at {now:.4g} s before {target:.4g} s; see lock_{tag}.log")
+            if now >= limit * (1 - 1e-6) or (stop is not None and now >= stop * (1 - 1e-6)):
+                break
+
+            simulator.send(f"wrdata check_{tag}.txt " + " ".join(CHECK_WAVES))
+            time, waves = fm.read_wave(os.path.join(directory, f"check_{tag}.txt"), len(CHECK_WAVES))
+            check = fm.lock_check(time, waves[0], waves[1], waves[2] - waves[3], params["vdd"], T_ENABLE)
+            simulator.log.write(f"@@check {now:.6g} {check}\n")
+            if check.hold_end is not None and stop is None:
+                stop = min(limit, check.hold_end + envelopes * CF_OVER_C * rc)
+            if early_stop and check.locked:
+                break
+            if stop is None:
+                target = min(now + pause, limit)
+            else:
+                target = min(now + pause, stop) if early_stop else stop
+            command = "resume"
+            simulator.send("delete all")
+
+        simulator.send("let vlpf_error = v(xtop.vlpf) - v(xtop.vstart)",
+                       "let bridge_error = v(xtop.va) - v(xtop.vb)",
+                       f"wrdata fll_wave_{tag}.txt " + " ".join(vectors), "rusage all")
+        with open(os.path.join(directory, f"fll_columns_{tag}.txt"), "w") as handle:
+            handle.write("\n".join(columns) + "\n")
+        with open(os.path.join(directory, f"fll_params_{tag}.txt"), "w") as handle:
+            handle.write(f"vdd = {params['vdd']}\ndvdd = {params['dvdd']}\nr_dc = {params['rdc']}\n"
+                         f"cap = {params['cap']}\nt_enable = {T_ENABLE}\nt_stop = {now}\n")
+    finally:
+        simulator.close()
+
+
+def run_all(directory, runs):
+    """Starts every run as its own single-thread ngspice and waits for all."""
+    errors = []
+
+    def work(arguments):
+        try:
+            simulate(directory, *arguments)
+        except (fm.MeasureError, OSError) as error:
+            errors.append(str(error))
 
     # a time limit that stops this script must stop the simulators too
     def stop(signum, frame):
-        for _, _, process in processes:
+        for process in CHILDREN:
             process.kill()
         sys.exit(1)
     signal.signal(signal.SIGTERM, stop)
 
-    for tag, (text, columns) in decks:
-        with open(os.path.join(directory, f"lock_{tag}.sp"), "w") as handle:
-            handle.write(text)
-        with open(os.path.join(directory, f"fll_columns_{tag}.txt"), "w") as handle:
-            handle.write("\n".join(columns) + "\n")
-        log = open(os.path.join(directory, f"lock_{tag}.log"), "w")
-        processes.append((tag, log, subprocess.Popen(["ngspice", "-b", f"lock_{tag}.sp"], cwd=directory,
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for tag, log, process in processes:
-        if process.wait() != 0:
-            failed.append(tag)
-        log.close()
-    if failed:
-        raise fm.MeasureError(f"ngspice failed in run {', '.join(failed)}; see lock_{failed[0]}.log")
+    threads = [threading.Thread(target=work, args=(arguments,)) for arguments in runs]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise fm.MeasureError("; ".join(errors))
 
 
 # FIGURES
@@ -166,10 +250,9 @@ def mode_figures(mode, runs):
     """The first run's figures, with the step between the two runs where the mode has two."""
     params_a, figures = runs["a"]
     figures = dict(figures)
-    if mode in ("lock", "supply"):
+    if mode in ("rstep", "supply"):
         params_b, figures_b = runs["b"]
-        figures.update(fm.step_figures(params_a, figures, params_b, figures_b,
-                                       "rstep" if mode == "lock" else "supply"))
+        figures.update(fm.step_figures(params_a, figures, params_b, figures_b, mode))
     return figures
 
 
@@ -185,9 +268,13 @@ def main(argv=None):
         if not args.measure_only:
             header = os.environ["SIGNOFF_HEADER"]
             netlist = os.environ["SIGNOFF_NETLIST"]
-            decks = [(tag, lock_deck(header, netlist, tag, rscale, offset, settings["envelopes"]))
-                     for tag, rscale, offset in settings["runs"]]
-            run_all(directory, decks)
+            runs = []
+            for tag, rscale, offset in settings["runs"]:
+                text, vectors, columns = lock_deck(header, netlist, tag, rscale, offset)
+                with open(os.path.join(directory, f"lock_{tag}.sp"), "w") as handle:
+                    handle.write(text)
+                runs.append((tag, vectors, columns, settings["envelopes"], settings["early_stop"]))
+            run_all(directory, runs)
         runs = {tag: read_run(directory, tag) for tag, _, _ in settings["runs"]}
         figures = mode_figures(args.mode, runs)
     except (fm.MeasureError, OSError, KeyError, StopIteration) as error:

@@ -13,6 +13,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **VSTART off in the loop.** The vco bench puts the ring at VSTART within 0.14% of f0 at tt, but in the hand-run lock at tt the ring ran 8.7% fast when HOLD fell, and VLPF was 15.4 mV above VSTART. The ring in the loop carries the clock_gen taps and the loop's loads, which the vco bench does not copy. Still open: VSTART must be refitted on the loop, or the vco bench given the loop's loads.
 - **Loop too slow for CI.** At a 1 ns step the loop costs about 20 s of one core a simulated microsecond with the machine shared by eight runs (12 us at tt: 15 300 time points, 62 700 Newton iterations). Device load is 87% of the time, about 3.5 ms an iteration for 333 PSP devices, so the cost tracks the device count. A 0.5 ns step costs about 1.6 times as much. A lock at tt needs about 240 us, so the lock bench is cut by its time limit in CI and the loop rows stay pending.
 
+- **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
+
 ## bridge
 
 - **Cf too large for the settling envelope.** The first Cf (about 43 pF) made R·Cf 43 us at tt. Cf is now w=104u l=20u m=4, 69 C at tt and 60.8 C at ss_cold with C at cap wcs.
@@ -51,6 +53,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Route estimate differed between bench and top.** The vco bench gave each ring node 2 fF of route and fll_top 4 fF, which moved VCTRL at f0 by 80 mV and the VCO current above 1.3 uA. fll_top now places level_down beside the ring (2 fF, 20 um) as the benches do.
 - **Undefined EN-low state.** With P0 held only by ring feedback, the operating point at ss_cold left P0 at 1.44 V drawing 9.6 uA. A hold device pulls P0 high while EN is low.
 
+- **VSTART fitted to the wrong loads.** The vco and level_down benches loaded the ring with plain inverters and 4 fF routes, heavier than the loop's level_down inputs (one of them a source follower), so VSTART was fitted to a slower ring and the loop ran 8% fast during HOLD. Both benches now carry the loop's loads: the level_down cell with the flip-flop D pins, 2 fF routes and copies of the two clock_gen tap stages. VSTART was refitted and lands within 1% at every corner.
+- **VSTART read high in the vco bench.** 1 pF on VCTRL against a VSTART node of several MOhm let the ring start pull VSTART about 2 mV off. The bench now has 600 pF there, as CLPF.
+- **f0 reference 0.66% off.** The vco bench's reference capacitor was 18.2 um square against the bridge's 18.26 um.
+
 ## clock_gen
 
 - **Too slow to simulate and over its current budget.** The first cut (226 MOS) needed chgtol=1e-16 to run and took about 11 s a TAP period on its own, and drew 2.40 uA at tt against 1.5 uA. It was rewritten with fewer devices and a wire load on every net.
@@ -60,6 +66,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Slow tap outputs.** A tap stage starved at both rails has little gain, so its output followed the slow ring edge and the next gate drew crowbar current. A boost device switched by the inverted output now latches the stage at the end of the edge.
 - **Port and node names that differ only in case.** A port MN and an inner node mn were one node to ngspice and shorted PH2 into a master latch (40 uA). The names were changed.
 - **Divider stalled the transient.** With the first divide-by-8 (NMOS pass gates, minimum storage inverters, L = 2u keepers, 1 fF nets) the clock_gen bench stopped with "timestep too small" at every corner, whatever latch style was tried, while a run without the divider was clean. The divider now has transmission gates, L = 2u storage inverters, L = 8u keepers and 5 fF on every net, and the bench runs to the end at tt and ss_cold. At ff_hot it has not finished within 30 minutes.
-- **Still open: clock_gen current.** 2.79 uA at tt against 1.5 uA, mostly crowbar current of the starved tap stages on the slow ring edges, with the switching current of the node capacitors on top.
+- **Timer never started full in the ramp case.** The cap_cmim model keeps its charge on an inner node behind 55 mOhm, so an `.ic` on the terminal alone did nothing and the ramp case began with the timer empty. The bench now sets the inner nodes too.
+- **hold_ramp read 0 at tt.** READY and HOLD both follow AVDD2 during the ramp, and the bench compared HOLD against a fixed 1.65 V while AVDD2 was 1.65 V. Both are now compared against AVDD2. HOLD is now also forced by a device on the latch node while READY is low, so it is asserted from any power-up state.
+- **A faster tap stage stops the transient.** A stronger y inverter, or one fed from the starve nodes, stopped the clock_gen bench with a NaN 5 to 6 us in, so the y inverter stays weak, and its crowbar current sets a floor for the tap stages.
+- **Still open: clock_gen current.** 2.25 uA at tt against 1.5 uA with the loop's PH loads. About 1.2 uA is the switching of the node capacitors (about 5 fF a net), and the rest is crowbar in the tap stages and on the slow storage edges of the divider. Lower or higher tap starve currents, other y inverter lengths and shorter divider devices did not get below it.
 - **First cut, transient stalls.** The cell stops with "timestep too small" 5.3 us into its bench at ff_hot, and inside the whole loop 0.5 to 0.75 us after enable at every corner. Slower gates, a 1 ns maximum step or chgtol=1e-16 get through, at a large CPU cost. The counter stages bring the failure back even when held in reset, and the named node (en, or an EN inverter output elsewhere) is not the cause.
 - **Delay element.** A long-channel PMOS used as the delay pulled its node 0.8 V below AVSS by charge injection, with a 2.5x spread over corners, and a minimum NAND on that slow ramp drew 3.7 uA of crowbar current.
