@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 CORNER ?= tt
 
-.PHONY: all check lock-tt rstep supply test unit signoff clean crossing-ff-low
+.PHONY: all check lock-tt rstep mismatch supply test unit signoff clean crossing-ff-low
 
 all: check
 
@@ -22,6 +22,10 @@ lock-tt:
 # two locks side by side, R and R + 1%, each six envelopes after HOLD
 rstep:
 	signoff sim benches/loop.toml rstep --corner $(CORNER)
+
+# one lock a sample, four samples of device mismatch at tt
+mismatch:
+	signoff sim benches/loop.toml mismatch -j 4
 
 # two locks at AVDD 0.15 V each side of the corner supply
 supply:

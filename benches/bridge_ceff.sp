@@ -7,10 +7,13 @@ bridge effective switched capacitance
 .param tedge=3n
 
 * DUT
-XDUT avdd 0 en ph1 ph1b ph2 ph2b va vb bridge
+XDUT avdd 0 en hold holdb ph1 ph1b ph2 ph2b va vb bridge
 VDD avdd 0 {vdd}
 REN en_src en 1k
 VEN en_src 0 {vdd}
+* HOLD low, the precharge off as in the locked loop
+RHOLD hold 0 1k
+RHOLDB holdb avdd 1k
 
 * PHASE DRIVERS
 * 2 kOhm outputs with 3 ns edges stand in for the clock_gen drivers

@@ -39,8 +39,8 @@ CPH2 PH2 0 7f
 CPH2B PH2B 0 7f
 CCK CK 0 20f      ; chopper switch gates
 CCKB CKB 0 20f
-CH HOLD 0 20f     ; gm output and loop_cap follower switches
-CHB HOLDB 0 20f
+CH HOLD 0 20f     ; gm output, loop_cap follower and bridge precharge switches
+CHB HOLDB 0 80f   ; as HOLD, and the 60 um precharge divider switch of the bridge
 
 * SUPPLY RAMP AND RESTART
 * AVDD2 ramps in 10 us with EN2 on the same ramp, as if tied to AVDD. The
@@ -66,7 +66,7 @@ CPH2B_2 PH2B_2 0 7f
 CCK_2 CK_2 0 20f
 CCKB_2 CKB_2 0 20f
 CH2 HOLD2 0 20f
-CHB2 HOLDB2 0 20f
+CHB2 HOLDB2 0 80f
 * The cap_cmim model holds its charge on an inner node behind 55 mOhm, so the
 * timer and latch nodes need that node set too. Both are clamped towards
 * AVDD2 by the drain junctions as soon as the run starts.

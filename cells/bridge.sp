@@ -5,7 +5,7 @@
 XM AVSS VA AVSS AVSS sg13_hv_nmos w=104u l=20u m=4
 .ends
 
-.subckt bridge AVDD AVSS EN PH1 PH1B PH2 PH2B VA VB rscale=1
+.subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB rscale=1
 
 * ENABLE
 XMENP ENB EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
@@ -40,6 +40,21 @@ XRREFB VB AVSS AVSS rppd w=1u l=11600u
 * CB about 10 pF, tau near 15 us against the divider's 1.5 MOhm
 XCB AVSS VB AVSS AVSS sg13_hv_nmos w=58u l=20u m=2
 
+* HOLD PRECHARGE
+* VA and VB would start from AVSS and reach balance only after several R*Cf
+* envelopes, so during HOLD both are tied to a stiff AVDD/2. The divider draws
+* 16 uA while HOLD is high and nothing after.
+* XMPRE is XMSWB scaled by the resistance ratio of the two dividers (30), so
+* PRE and VB sit at the same fraction of AVDD over the corners
+XMPRE TOPP HOLDB AVDD AVDD sg13_hv_pmos w=60u l=0.4u ng=6
+XRPRET TOPP PRE AVSS rppd w=0.5u l=194u  ; 100 kOhm
+XRPREB PRE AVSS AVSS rppd w=0.5u l=194u
+* minimum gates, about 15 kOhm on at mid-rail; VA settles in about 2 us
+XTGAN VA HOLD PRE AVSS sg13_hv_nmos w=0.3u l=0.45u
+XTGAP VA HOLDB PRE AVDD sg13_hv_pmos w=0.3u l=0.4u
+XTGBN VB HOLD PRE AVSS sg13_hv_nmos w=0.3u l=0.45u
+XTGBP VB HOLDB PRE AVDD sg13_hv_pmos w=0.3u l=0.4u
+
 * WIRE LOADS
 * VA 150 um and CT 20 um of route at 0.1 fF/um, VB 100 um
 CWVA VA AVSS 15f
@@ -48,5 +63,7 @@ CWVB VB AVSS 10f
 CWENB ENB AVSS 1f
 CWTOPR TOPR AVSS 1f
 CWTOPB TOPB AVSS 1f
+CWTOPP TOPP AVSS 1f
+CWPRE PRE AVSS 2f
 .ends
 

@@ -4,7 +4,7 @@
 XBIAS AVDD AVSS EN VBP VBN VSTART READY bias
 
 * BRIDGE AND LOOP FILTER
-XBRIDGE AVDD AVSS EN PHI1 PHI1B PHI2 PHI2B VA VB bridge rscale={rscale}
+XBRIDGE AVDD AVSS EN HOLD HOLDB PHI1 PHI1B PHI2 PHI2B VA VB bridge rscale={rscale}
 XGM AVDD AVSS VA VB CK CKB HOLD HOLDB VBP VBN VLPF gm_cell
 XLPF AVDD AVSS EN VLPF VSTART VBN HOLD HOLDB loop_cap
 

@@ -16,7 +16,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - EN rises with VLPF at 0 V. Charging 0.6 nF to VSTART from the bias current takes over 1 ms, and the saturated gm output fights it during HOLD.
      - serious
      - loop_cap has a follower from VSTART, on only during HOLD. The gm output is released during HOLD, and the HOLD timer starts after READY.
-     - loop_cap bench, rows precharge and follower_current at every corner; the lock bench starts every corner from VLPF at 0 V (cut by its time limit in CI).
+     - loop_cap bench, rows precharge and follower_current at every corner; the lock bench starts every corner from VLPF at 0 V and locks in CI (README).
    * - R2
      - The transistors lock near R·C·(1.004 to 1.008) because parasitic capacitance is switched with C. A model fed only gm, Kvco and noise balances at R·C and misses the 0.2% agreement.
      - serious
@@ -25,8 +25,8 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - R3
      - About 25 000 SC periods of fll_top at about 1 s each would take CI over 30 minutes on 8 cores.
      - serious
-     - Stop times follow R·C of the instances (see G3), period_mismatch runs at tt only with four samples, and the R step runs beside the first lock.
-     - README bench costs: the loop costs about 20 s of one core a simulated microsecond, so the lock does not fit CI and the loop rows stay pending.
+     - The lock bench stops once three windows after HOLD agree (see G3), the bridge and CLPF are precharged during HOLD so the loop starts near balance, and the R step and the four mismatch samples run as make targets.
+     - README bench costs and CI time: the loop costs about 18 s of one core a simulated microsecond, and the lock at each corner ends 100 to 180 us after enable.
    * - R4
      - EN tied high while AVDD ramps. A start count reset only by EN can power up at its terminal count and never assert HOLD.
      - moderate
@@ -51,7 +51,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The rhigh local spread against a nominal R·C adds 0.6 to 0.8% to the worst mismatch sample.
      - moderate
      - R·C is taken from the same instances in the same run (r_dc of the transducer and the capacitance of C), and R is 2 um wide.
-     - mismatch mode of the lock bench with four samples at tt, kept out of CI for its cost (signoff/pending).
+     - `make mismatch`, four samples of the lock at tt, kept out of CI for its cost and not run yet (signoff/pending).
    * - R9
      - No run carries PH[8:0] into the counter, so level_down driving the synchronisers at 1.08 V is never shown.
      - moderate
@@ -85,18 +85,18 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - F1
      - The whole loop stops with "timestep too small" about 1 us after enable at tt, so no loop row is measured.
      - serious
-     - Every loop run uses gear and a 1 ns maximum step from an AVDD ramp and EN, every net carries a wire load, and the clock_gen latches regenerate slowly. A NaN in one Newton iterate still stops runs at ff_hot and at times at ss_cold (doc/failures.md), so the row stays open.
-     - lock bench at every corner in CI (cut by its time limit); 12 us runs at each corner and a whole lock at tt run by hand, recorded in the README.
+     - Every loop run uses gear and a 1 ns maximum step from an AVDD ramp and EN, every net carries a wire load, and the clock_gen latches regenerate slowly. Locks at all three corners now run through; one run with chgtol = 1e-13 still stopped on a NaN 113 us in (doc/failures.md), so the bench keeps the default tolerances.
+     - lock bench at every corner in CI (README).
    * - F2
      - The loop costs 14 to 15 s of one core a simulated microsecond, seven times the plan.
      - serious
-     - clock_gen went from 168 to 92 MOS and level_down from 54 to 45; one lock bench carries function, accuracy, power and the R step, with the R step as a second lock side by side; mismatch has four samples; the supply run is a make target. Measured now: about 20 s a microsecond at 1 ns (333 PSP devices, 87% of the time in device load), so the 6 s target is not met.
-     - README bench costs; lock bench cut by its 50-minute limit in CI.
+     - clock_gen went from 168 to 97 MOS and level_down from 54 to 45, and parallel units are single instances with m. The lock bench stops at lock, the start is short (HOLD near 20 us, VA, VB and VLPF precharged) and the R step, mismatch and supply runs are make targets. Measured now: about 18 s a microsecond at tt (305 hv and 18 lv MOS, 87% of the time in device load), so the 6 s target is not met, but the lock fits CI.
+     - README bench costs and CI time.
    * - F3
      - clock_gen draws 2.19 uA against 1.5 uA, stops at ff_hot, and its start counter toggles for ever.
      - serious
-     - clock_gen is rebuilt from two tap stages on P0 and P2, a HOLD timer on a bias current and a divide-by-8 of three toggle stages; only the divider toggles after start. Every net carries a 4 fF node capacitor so that no latch regenerates within one time step. Its current is 2.79 uA at tt.
-     - clock_gen bench at every corner (rows hold_time, hold_restart, hold_ramp, nonoverlap, clock_gen_current), pending.
+     - clock_gen is rebuilt from two tap stages on P0 and P2, a HOLD timer on a bias current and a divide-by-8 of three toggle stages; only the divider toggles after start. Every net carries a 4 fF node capacitor so that no latch regenerates within one time step. Its current is 2.25 uA at tt, still over budget (signoff/pending).
+     - clock_gen bench at every corner in CI (rows hold_time, hold_restart, hold_ramp, nonoverlap, clock_gen_current).
    * - F4
      - level_down draws 8.4 uA of static DVDD current and spaces the phases 46 to 54% off T/18.
      - moderate
@@ -120,8 +120,8 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - F8
      - The error of VSTART against 1/(R·C) sets every loop run's length and was never measured.
      - moderate
-     - The VSTART replica of the bias block was refitted; the vco bench runs the ring at the bias block's VSTART and the lock bench prints the frequency error when HOLD falls.
-     - vco bench row vstart_accuracy (within 5%) at every corner; lock bench figure hold_freq_error_pct, +8.7% in the hand-run lock at tt (README), so VSTART is still open on the loop.
+     - The vco and level_down benches load the ring as the loop does, and the VSTART replica was refitted on them so the ring starts near the locked period R·C_eff. The lock bench prints the frequency error when HOLD falls.
+     - vco bench row vstart_accuracy (within 5%) at every corner; lock bench figure hold_freq_error_pct at every corner (README).
    * - F9
      - 0.6 nF of hv PMOS alone is about 0.14 mm², most of the IP.
      - moderate
@@ -135,20 +135,20 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - G2
      - A 20 uA follower cannot precharge 0.6 nF within HOLD at ss_cold.
      - serious
-     - The follower gives 97 uA at ss_cold, and its wide input pair ends the precharge in 11.3 us at worst; the lock bench prints VLPF − VSTART when HOLD falls.
+     - The follower gives 97 uA at ss_cold, and its wide input pair ends the precharge in 11.3 us at worst. The HOLD timer was later cut to about 25 us after READY to shorten every loop run, with the precharge row tightened to 15 us.
      - loop_cap rows follower_current and precharge at every corner.
    * - G3
      - The settling envelope is R·Cf, not 1.15/ωc, so stop times from the old rule leave 0.064% in the R step at ss_cold.
      - serious
-     - The lock bench sets its stop time from R·C of the instances: a start allowance, then five envelopes of 70 SC periods; two locks that start alike share their residue.
-     - lock bench (tools/lock_bench.py), cut by its time limit in CI.
+     - The lock bench measures in windows of 32 SC periods from R·C of the instances and stops a lock once three windows after HOLD agree within 0.03%; the R step runs two locks side by side for six envelopes of 70 SC periods after HOLD.
+     - lock bench in CI at every corner; `make rstep` (README).
    * - G4
      - The CPU plan did not close: about 258 core-minutes of loop transients against a 60-minute CI.
      - serious
-     - The two locks of the R step run side by side; each loop bench has a time limit that keeps CI within an hour; mismatch and the supply run are kept out of CI until the cost comes down.
+     - The lock in CI stops at lock, and each loop bench has a time limit that keeps CI within an hour; the R step, mismatch and the supply run are make targets until the cost comes down.
      - README bench costs and CI time.
    * - G5
      - The lock bench always starts the timer from 0 V, so a timer that powers up expired is never exercised.
      - moderate
-     - The clock_gen bench has a second bias and clock_gen with EN tied to AVDD, a 10 us AVDD ramp and the timer node starting at AVDD.
+     - The clock_gen bench has a second bias and clock_gen with EN tied to AVDD, a 10 us AVDD ramp and the timer node (with the inner node of its cap_cmim) starting at AVDD; a reset device forces HOLD while READY is low.
      - clock_gen bench row hold_ramp at tt and ss_cold.

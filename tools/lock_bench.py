@@ -174,10 +174,12 @@ def simulate(directory, tag, vectors, columns, envelopes, early_stop):
         while True:
             values = simulator.send(f"stop when time > {target:.6g}", command,
                                     "let tnow = time[length(time)-1]", "echo @@now $&tnow")
+            # ngspice echoes the time to a few digits and may pause a step early
             now = simulator.number(values, "now")
-            if now < min(target, limit) * (1 - 1e-6):
+            slack = 0.01 * pause
+            if now < min(target, limit) - slack:
                 raise fm.MeasureError(f"run {tag} stopped at {now:.4g} s before {target:.4g} s; see lock_{tag}.log")
-            if now >= limit * (1 - 1e-6) or (stop is not None and now >= stop * (1 - 1e-6)):
+            if now >= limit - slack or (stop is not None and now >= stop - slack):
                 break
 
             simulator.send(f"wrdata check_{tag}.txt " + " ".join(CHECK_WAVES))

@@ -17,6 +17,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## bridge
 
+- **The bridge starts far from balance.** VA and VB start from AVSS and charge through R and the 1.5 MOhm divider, so after a 20 us HOLD VA was at 1.0 V against 1.65 V and VB short of its value too. The loop then spent several R*Cf envelopes walking the bridge to balance, with the period drifting by 0.2 to 0.8% a window at every corner. The bridge now ties VA and VB to a stiff AVDD/2 divider during HOLD (16 uA while HOLD is high), so the loop starts within a few mV of balance.
+
 - **Cf too large for the settling envelope.** The first Cf (about 43 pF) made R·Cf 43 us at tt. Cf is now w=104u l=20u m=4, 69 C at tt and 60.8 C at ss_cold with C at cap wcs.
 
 - **C_eff 3.4% high.** The first bridge_ceff run started with `uic`, so VA was still settling from a dip when the averages were taken. The bench now starts from an operating point with VA and VB at AVDD/2 and averages from 80 us, which gives 0.5% at tt.
