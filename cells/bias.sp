@@ -40,11 +40,12 @@ XMRON READY READYB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 * VSTART REPLICA
 * copy of the VCO input device on a share of the reference current; VGS falls
 * and the PTAT drop on rppd rises with temperature, which follows the VCTRL the
-* VCO needs for f0 over the corners. The ring starts near the locked period
-* R*C_eff, about 0.5% longer than R*C, so VSTART sits a few mV below f0.
+* VCO needs for f0 over the corners. In the loop the ring at VSTART runs 0.5
+* to 1% fast against the locked period R*C_eff at tt and ff_hot, and near it at
+* ss_cold, where the envelope is longest.
 XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=0.8u l=4u  ; about 80 nA at tt
 XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=4u  ; same as the VCO input device
-XRV VR AVSS AVSS rppd w=0.5u l=3920u  ; PTAT share of VSTART, fitted with XMVP over the corners
+XRV VR AVSS AVSS rppd w=0.5u l=4000u  ; PTAT share of VSTART, fitted with XMVP over the corners
 
 * WIRE LOADS
 * about 10 um of route at 0.1 fF/um on each inner net
