@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9) and in the review of the revised plan (G1 to G5). Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F rows come from runs of the first cut, and G rows from arithmetic on the revised plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the runs recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9) and in the review of the revised plan (G1 to G5). Where a row names CI, it is the clean-clone run of commit 3609b77 recorded in the README. Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F rows come from runs of the first cut, and G rows from arithmetic on the revised plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the runs recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - About 25 000 SC periods of fll_top at about 1 s each would take CI over 30 minutes on 8 cores.
      - serious
      - The lock bench stops once three windows after HOLD agree (see G3), the bridge and CLPF are precharged during HOLD so the loop starts near balance, and the R step and the four mismatch samples run as make targets.
-     - README bench costs and CI time: the loop costs about 18 s of one core a simulated microsecond, and the lock at each corner ends 100 to 180 us after enable.
+     - README bench costs and CI time: the loop costs 10 to 15 s of one core a simulated microsecond, and the lock ends 110 to 150 us after enable, 25 to 33 minutes a corner in CI.
    * - R4
      - EN tied high while AVDD ramps. A start count reset only by EN can power up at its terminal count and never assert HOLD.
      - moderate
@@ -61,7 +61,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - hv tap logic and ring crowbar current on slow ring edges push the power to 22.7 to 25 uW.
      - moderate
      - Starved tap stages, minimum hv logic, budget of 1.5 uA for hv logic and 1.3 uA for the VCO.
-     - Rows vco_current and clock_gen_current at tt (README); analog_power waits for a lock, and the lock bench prints the AVDD current of each block.
+     - Rows vco_current and clock_gen_current at tt; analog_power from the lock at tt in CI, 20.5 uW, with the AVDD current of each block (README).
    * - R11
      - A level-down trip near 0.2 of the ring swing pairs the 18 transitions (0.73 LSB rms), and 0.5 um rhigh adds 1/f noise.
      - moderate
@@ -90,7 +90,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - F2
      - The loop costs 14 to 15 s of one core a simulated microsecond, seven times the plan.
      - serious
-     - clock_gen went from 168 to 97 MOS and level_down from 54 to 45, and parallel units are single instances with m. The lock bench stops at lock, the start is short (HOLD near 20 us, VA, VB and VLPF precharged) and the R step, mismatch and supply runs are make targets. Measured now: about 18 s a microsecond at tt (305 hv and 18 lv MOS, 87% of the time in device load), so the 6 s target is not met, but the lock fits CI.
+     - clock_gen went from 168 to 97 MOS and level_down from 54 to 45, and parallel units are single instances with m. The lock bench stops at lock, the start is short (HOLD near 20 us, VA, VB and VLPF precharged) and the R step, mismatch and supply runs are make targets. Measured now: 12 s a microsecond at tt, 10 at ss_cold and 15 at ff_hot (305 hv and 18 lv MOS, 85% of the time in device load), so the 6 s target is not met, but the lock fits CI.
      - README bench costs and CI time.
    * - F3
      - clock_gen draws 2.19 uA against 1.5 uA, stops at ff_hot, and its start counter toggles for ever.
@@ -110,7 +110,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - F6
      - The period moved by 0.1% between a 1 ns and a 0.5 ns maximum step.
      - moderate
-     - Every loop run keeps the 1 ns step; one lock at tt with 0.5 ns records the integration error.
+     - Every loop run keeps the 1 ns step; one lock at tt with 0.5 ns records the integration error. A 16 us slice from enable at 0.5 ns cost 1.35 times the 1 ns step.
      - not run yet (signoff/pending, loop_step_integration).
    * - F7
      - An EN-switched 0.3/40 um starve device drives a 1 fF node to 12.6 V at EN rise.

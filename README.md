@@ -17,44 +17,47 @@ curio-bridge is a resistor-based temperature-to-digital front end for IHP SG13G2
                                                                      └─► PH[8:0] to the counter
 ```
 
-Each block is one hand-written SPICE subcircuit in cells/, and cells/fll_top.sp joins them. Devices on AVDD are sg13_hv only, and resistors and capacitors are the kit's. PH1 of the SC cell is the time both taps are high and PH2 the time both are low, so each gap is two stage delays (2·T/18). HOLD comes from a timer on a bias current that is reset while EN or READY is low. During HOLD a follower precharges CLPF to VSTART, which the bias block sets within about 1% of the VCTRL that gives f0 = 1/(R·C). Note that PH[k] at the level-down output is the complement of ring node P[k].
+Each block is one hand-written SPICE subcircuit in cells/, and cells/fll_top.sp joins them. Devices on AVDD are sg13_hv only, and resistors and capacitors are the kit's. PH1 of the SC cell is the time both taps are high and PH2 the time both are low, so each gap is two stage delays (2·T/18). HOLD comes from a timer on a bias current, about 25 us after READY, and is forced while READY is low. During HOLD a follower precharges CLPF to VSTART, which the bias block sets a little below the VCTRL that gives f0 = 1/(R·C), so the ring starts near the locked period R·C_eff. A switched 200 kOhm divider holds VA and VB at AVDD/2 during HOLD, so the loop closes with the bridge near balance. Note that PH[k] at the level-down output is the complement of ring node P[k].
 
 ## Status
 
-Every block is a transistor circuit and is simulated at tt, ss_cold and ff_hot. The whole loop has its lock bench in CI (two locks from an AVDD ramp and EN, R and R + 1%, side by side), but it does not reach lock within CI's time. Two faults of the simulation stand in the way:
-
-- The loop costs about 20 s of one core a simulated microsecond at a 1 ns step, and a lock at tt needs about 240 us, so the lock bench is cut by its 50-minute limit.
-- A Newton iterate of the PSP models can run away to a NaN, which ngspice never recovers from. In hand runs of the first 12 us at a 1 ns step, tt went through, while ff_hot, and some runs at ss_cold, stopped 0.1 to 4 us after enable (doc/failures.md). In the clean-clone CI run all six lock runs, two a corner, went on for the whole 50 minutes without stopping.
-
-Every row of the specification that this leaves open is listed, with its reason, in signoff/pending, which CI prints.
+Every block is a transistor circuit and is simulated at tt, ss_cold and ff_hot, and the whole loop locks from enable at all three corners in CI. The lock bench starts fll_top from an AVDD ramp and EN and stops once the period has settled, so function_typical, function_corners, analog_power and period_accuracy (on the schematic) are measured in CI. The R step needs two locks settled much further, and the four mismatch samples are four more locks, so both run as make targets outside CI. The model, the counter, the drawn core and the sweeps are not built yet. Every row of the specification that this leaves open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of commit 7d50cfe, whose circuits, benches and configuration are those of this revision (schematic level with estimated wire loads). That run ended SIGNOFF OPEN after 50.5 minutes on 8 cores. The same figures came from `signoff sim signoff/tsense.toml BENCH --corner tt,ss_cold,ff_hot` on 2026-12-21. The clean-clone run measured no corner of clock_gen, because its bench was cut by the 30-minute limit with twelve runs sharing the machine, so the clock_gen figures come from that `signoff sim` run. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs).
+The figures come from `.ci/run` in a clean clone of commit 3609b77, with an empty HOME and a read-only shared/ beside it (schematic level with estimated wire loads). That run ended SIGNOFF OPEN after 33.2 minutes on 8 cores. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gm_dc_gain: gm cell DC gain, choppers held | at least 70 dB | 92.4 | 93.0 | 87.2 | met |
-| bias_startup: bias start from EN and from an AVDD ramp | at most 50 us | 6.26 | 7.45 | 5.41 | met |
-| precharge: VLPF within 5 mV of VSTART during HOLD | at most 20 us | 10.1 | 11.3 | 9.5 | met (own row) |
-| follower_current: HOLD follower into CLPF | at least 50 uA | 219 | 97 | 536 | met (own row) |
+| function_typical: the whole circuit locks from enable | locked | 1 | | | met |
+| function_corners: locks and balances the bridge | locked | 1 | 1 | 1 | met |
+| analog_power: AVDD power while locked | at most 26 uW | 20.47 | | | met |
+| period_accuracy: locked period against R·C, before trim | -2 to 2 % | +0.374 | +0.261 | +0.392 | met on the schematic; the extracted core is not built yet |
+| r_step: period step for a 1% R step | 0.97 to 1.03 % | | | | pending, a make target outside CI |
+| period_mismatch: locked period with mismatch, 4 samples | -2 to 2 % | see Whole loop | | | pending, a make target outside CI |
+| gm_dc_gain: gm cell DC gain, choppers held | at least 70 dB | 92.4 | 93.0 | 87.7 | met |
+| bias_startup: bias start from EN and from an AVDD ramp | at most 50 us | 6.27 | 7.45 | 5.41 | met |
+| precharge: VLPF within 5 mV of VSTART during HOLD | at most 15 us | 8.8 | 7.0 | 8.5 | met (own row) |
+| follower_current: HOLD follower into CLPF | at least 50 uA | 235 | 102 | 576 | met (own row) |
 | disabled_vlpf: VLPF at enable after a start at AVDD | at most 50 mV | 2.1 | 1.8 | 5.4 | met (own row) |
 | switched_cap: C_eff against C | -1 to 1 % | 0.48 | 0.45 | 0.49 | met (own row) |
 | shunt_cap: Cf/C, smallest over VA 1.2 to 2.1 V | at least 60 | 69.1 | 60.8 | 79.1 | met (own row) |
 | transducer_choice: rhigh TC over rppd TC | at least 1 | 12.1 | 12.1 | 12.1 | met (own row) |
-| vco_f0_control: VCTRL at f0 = 1/(R·C) | 0.6 to 1.4 V | 0.881 | 0.921 | 0.846 | met (own row) |
-| vco_current: VCO current at f0 | at most 1.3 uA | 1.19 | | | met (own row) |
-| vstart_accuracy: ring frequency at VSTART against 1/(R·C) | -5 to 5 % | +0.14 | -0.27 | -1.10 | met (own row) |
-| phase_spacing: 18 level-down transitions against T/18 | at most 25 % | 12.6 | 11.2 | 10.6 | met (own row) |
-| dvdd_current: level_down DVDD current at f0 | at most 2 uA | 1.18 | | | met (own row) |
-| hold_time: HOLD after READY | 30 to 50 us | 42.9 | 41.0 | not finished | pending at ff_hot |
-| hold_restart: HOLD after EN low and high again | 30 to 50 us | 42.9 | 41.0 | not finished | pending at ff_hot |
-| hold_ramp: HOLD after a 10 us AVDD ramp with EN high | 30 to 50 us | 0 | 41.5 | | pending at tt |
-| nonoverlap: SC phase gap | at least 5 ns | 54.5 | 84.5 | not finished | pending at ff_hot |
-| clock_gen_current: hv logic current at f0 | at most 1.5 uA | 2.79 | | | pending |
-| analog_power, period_accuracy, r_step, function_typical, function_corners | specification | see Whole loop | | | pending, lock bench cut by its time limit in CI |
-| period_mismatch | specification | | | | pending, no bench in CI |
+| vco_f0_control: VCTRL at f0 = 1/(R·C) | 0.6 to 1.4 V | 0.854 | 0.899 | 0.813 | met (own row) |
+| vco_current: VCO current at f0 | at most 1.3 uA | 1.12 | | | met (own row) |
+| vstart_accuracy: ring frequency at VSTART against 1/(R·C) | -5 to 5 % | +0.24 | -0.72 | -0.21 | met (own row) |
+| phase_spacing: 18 level-down transitions against T/18 | at most 25 % | 22.0 | 24.5 | 14.8 | met (own row) |
+| dvdd_current: level_down DVDD current at f0 | at most 2 uA | 1.22 | | | met (own row) |
+| hold_time: HOLD after READY | 20 to 35 us | 25.3 | 24.3 | 22.1 | met (own row) |
+| hold_restart: HOLD after EN low and high again | 20 to 35 us | 25.3 | 24.3 | 22.1 | met (own row) |
+| hold_ramp: HOLD after a 10 us AVDD ramp with EN high | 20 to 35 us | 26.1 | 24.8 | | met (own row) |
+| nonoverlap: SC phase gap | at least 5 ns | 56.0 | 85.8 | 30.9 | met (own row) |
+| clock_gen_current: hv logic current at f0 | at most 1.5 uA | 2.25 | | | pending (own row) |
 | model and counter rows | specification | | | | pending, not built yet |
+
+The lock figures of that run at tt / ss_cold / ff_hot: period 505.07 / 771.35 / 281.10 ns against R·C of 503.19 / 769.34 / 280.00 ns, lock time from EN 88 / 24 / 74 us, the run stopped at 147 / 125 / 110 us, VA − VB +0.05 / −0.18 / −0.60 mV, AVDD power 20.5 / 12.0 / 40.3 uW and DVDD power 1.47 / 0.56 / 4.04 uW. The AVDD current of each block at tt: bridge 2.20, clock_gen 1.98, vco 1.11, gm_cell 0.62, bias 0.28 and loop_cap 0.00 uA. HOLD fell 19.9 / 18.5 / 17.5 us after EN with the ring +0.64 / −0.48 / +0.38% off R·C. The period error is the +0.45 to 0.49% of C_eff against C from bridge_ceff, less the residue still settling when the bench stops. The VLPF − VSTART figure printed at the HOLD edge (16 mV at tt) is VSTART kicked down as the follower's input pair switches off; VLPF is within 1.3 mV of VSTART just before.
+
+The vco bench's edge spread (16.5% at tt) and phase_spacing rose when the benches took the loop's ring loads: the clock_gen tap inputs on P0 and P2 no longer match the vco's dummy loads on the other nodes.
 
 The loop figures from the block benches, for the settling envelope R·Cf: Cf is 34.8 / 33.6 / 35.9 pF and R·C 503 / 769 / 280 ns, so R·Cf is 34.8 / 46.8 / 22.2 us at tt / ss_cold / ff_hot.
 
@@ -69,42 +72,29 @@ rhigh has the larger temperature coefficient in magnitude, so it is the transduc
 
 ## Whole loop
 
-The lock bench (tools/lock_bench.py, benches/loop_fixture.sp) starts fll_top from zero with a 1 us AVDD ramp and EN at 2 us, with every PH output loaded by the D-pin input pair of the counter's flip-flop. It reads R·C of the instances from a short first run and sets the stop time from it: 60 us for the bias start and HOLD, then five settling envelopes of 70 SC periods. A 0 V source in the supply pin of each block in a copy of fll_top gives the block currents. It prints the period, R·C, the period error, lock, drift, VA − VB, AVDD and DVDD power, the current of each block, the HOLD length, the frequency error and VLPF − VSTART when HOLD falls, the lock time, and the period step between the two locks.
+The lock bench (tools/lock_bench.py, benches/loop_fixture.sp) starts fll_top from zero with a 1 us AVDD ramp and EN at 2 us, with every PH output loaded by the D-pin input pair of the counter's flip-flop. A 0 V source in the supply pin of each block in a copy of fll_top gives the block currents. The bench drives ngspice in pipe mode. It reads R·C of the instances from a short first run, then pauses the transient once every 32 SC periods. A lock stops at the first pause where three 32-period windows after HOLD agree (the last within 0.03% of the one before and within 0.06% of the first) with VA − VB within 5 mV. It ends anyway six envelopes of 70 SC periods after HOLD falls. The bench then prints the period, R·C, the period error, lock, drift, VA − VB, AVDD and DVDD power, the current of each block, the HOLD length, the frequency error when HOLD falls, and the lock time (the period staying within 0.1% of its final value).
 
-The first 12 us from the ramp were run by hand with ngspice on the cells of this revision, with the lock bench's deck (default tolerances, KLU, 1 ns maximum step) unless an option is given:
+Every loop run keeps gear, the default tolerances and a 1 ns maximum step. One run with chgtol = 1e-13, 13% cheaper, stopped on a NaN 113 us into the lock (doc/failures.md).
 
-| Corner | Runs that went through 12 us | Runs stopped by a NaN |
+A run of `signoff sim benches/loop.toml lock --corner tt,ss_cold,ff_hot` on the same circuits before CI (build/manual/lock5) gave the same figures as the CI run to every printed digit.
+
+Runs outside CI on the circuits of this revision or the one before it (e9dcc61, which differs only in VSTART's rppd, 3920 um against 4000 um, and so only in the start):
+
+| Run | What | Result |
 |---|---|---|
-| tt | R + 1%; R with pivrel = 1e-2 | none |
-| ss_cold | R + 1% with pivrel = 1e-2; R and R + 1% with rshunt = 1e12; R with rshunt = 1e10 | R + 1% at 3.9 us; R with pivrel = 1e-2 at 6.4 us; R + 1% with pivrel = 0.1 at 5.9 us |
-| ff_hot | R at a 0.5 ns step (the run goes on) | R and R + 1% at 2.2 and 3.1 us; with pivrel = 1e-2, rshunt = 1e12 or 1e10, or without the tap-stage boost, all within 2.6 us |
-
-rshunt and pivrel are not used in the bench: rshunt puts a conductance on every node, which loads the bridge node and the gm output, and neither option made every run go through.
-
-One whole lock bench at tt was run by hand without the time limit, with the deck and cells of this revision (tools/lock_bench.py lock through its own script, 1 ns step, build/manual/hand_tt). It took 102 minutes of wall time, with up to fourteen runs sharing the machine. The first lock (R) met the bench's lock rule: drift between the last two 64-period windows −0.096%, VA − VB 0.46 mV, and the period stayed within 0.1% from 183 us after enable. The second lock (R + 1%) had not settled that far by its stop time, so the bench printed locked = 0.
-
-| Figure (tt, schematic, hand run) | Value | Limit |
-|---|---|---|
-| period / R·C | 505.45 / 503.19 ns | |
-| period error | +0.449% | -2 to 2% (period_accuracy, extracted core) |
-| period step for the 1.00% R step | 0.997% | 0.97 to 1.03% (r_step) |
-| AVDD power while locked | 20.9 uW | at most 26 uW (analog_power) |
-| AVDD current: bridge, clock_gen, vco, gm_cell, bias, loop_cap | 2.20, 2.14, 1.11, 0.62, 0.28, 0.00 uA | |
-| DVDD power of level_down with the flip-flop D-pin loads | 1.46 uW | reported |
-| HOLD length after enable | 37.6 us | |
-| frequency error when HOLD falls | +8.7% | |
-| VLPF − VSTART when HOLD falls | 15.4 mV | |
-| lock time from enable (R) | 183 us | |
-
-The period error is the +0.48% of C_eff against C from bridge_ceff, as expected. The frequency error at the end of HOLD is far from the +0.14% of the vco bench, because the ring in the loop carries the clock_gen taps and the loop's own loads, so VSTART must be refitted on the loop. An ff_hot run of the mismatch mode (one lock, four envelopes, 0.5 ns step, build/manual/hand_ff) went through its 142 us without a NaN, but had not locked by its end (drift 0.83%, VA − VB −10.8 mV); it drew 42.9 uW from AVDD and its period was −0.36% off R·C.
+| lock6, e9dcc61, tt | lock | stopped at 147 us, period 504.83 ns, error +0.326%, 20.5 uW, 2079 s of one core |
+| CI of e9dcc61 | lock at ss_cold | still drifting 0.35% a window 125 us after EN, so the run was stopped and VSTART's rppd set back |
+| mismatch, e9dcc61, tt | `make mismatch`, four samples | samples 1 and 2 locked at +0.346% and +0.374% (R·C 503.99 and 503.28 ns); samples 3 and 4 started up to 3% off and were still settling 180 us after EN when this was written |
+| rstep, tt | `make rstep` | not run to its end on this revision (stopped to free the machine for CI); the last R step measured, 0.997% for a 1.00% step, was on the loop of 897cd36, without the precharge, and with the second lock not settled to 0.1% |
+| 0.5 ns step, tt | lock at half the maximum step | started, then stopped to keep the machine at eight simulations while CI ran; not run |
 
 ## Commands
 
-The main job runs the whole loop from enable at tt, two locks side by side (R and R + 1%), and prints the period, R·C, the period error, the AVDD power with the current of each block, the end of HOLD and the R step:
+The main job runs the whole loop from enable at tt and prints the period, R·C, the period error, the AVDD power with the current of each block and the end of HOLD:
 
     make lock-tt
 
-It takes the lock bench from benches/loop.toml, which has no 50-minute limit, and runs for over an hour (see Status). The stretch supply run (two locks at AVDD ± 0.15 V) is `make supply`. The crossing at ff, 110 C and AVDD = 3.0 V of gm_ac and vco is `make crossing-ff-low`. The test command, which CI runs through `.ci/run`, checks the configurations, runs the unit tests of the measurement code and then `signoff run` on each configuration in signoff/:
+It takes the lock bench from benches/loop.toml, which has no CI time limit, and runs for about 35 minutes. `make rstep` runs the R step and `make supply` the stretch supply run (two locks at AVDD ± 0.15 V), each at tt unless CORNER is given, and `make mismatch` runs the four mismatch samples at tt. The crossing at ff, 110 C and AVDD = 3.0 V of gm_ac and vco is `make crossing-ff-low`. The test command, which CI runs through `.ci/run`, checks the configurations, runs the unit tests of the measurement code and then `signoff run` on each configuration in signoff/:
 
     make test
 
@@ -112,32 +102,30 @@ The project needs `signoff`, the sign-off tool installed on the build machines (
 
 ## Bench costs
 
-Wall time of one ngspice run on one core (one thread a run), with six to eight runs sharing the machine.
+Wall time of one ngspice run on one core (one thread a run), in the CI run of 3609b77 with up to eight runs sharing the machine.
 
 | Bench | tt | ss_cold | ff_hot | Notes |
 |---|---|---|---|---|
-| transducer | 1 s | 1 s | under 1 s | operating points only |
-| bias_start | 52 s | 52 s | 44 s | |
-| bridge_ceff | 42 s | 38 s | 48 s | 140 us of the bridge alone, and Cf by AC |
-| gm_ac | 16 s | 8 s | 5 s | |
-| loop_cap | 4 s | 4 s | 4 s | |
-| vco | 288 s | 609 s | 535 s | |
-| level_down | 97 s | 49 s | 91 s | |
-| clock_gen | about 30 min | about 30 min | over 30 min | 125 us with the bias block, two pairs; every corner was cut by the 30-minute limit in the clean-clone run |
-| lock | over 50 min | over 50 min | over 50 min | two ngspice processes; all six were cut by the 50-minute limit in the clean-clone run |
+| transducer | under 1 s | under 1 s | under 1 s | operating points only |
+| bias_start | 52 s | 59 s | 48 s | |
+| bridge_ceff | 81 s | 73 s | 92 s | 140 us of the bridge alone, and Cf by AC |
+| gm_ac | 20 s | 10 s | 9 s | |
+| loop_cap | 4 s | 3 s | 5 s | |
+| vco | 404 s | 407 s | 309 s | ring with the real level_down and copies of the clock_gen tap stages |
+| level_down | 83 s | 72 s | 118 s | |
+| clock_gen | 401 s | 327 s | 350 s | two clock_gen and bias pairs, 52 to 60 us |
+| lock | 33 min | 25 min | 31 min | one ngspice process, stopped at lock (147, 125 and 110 us); 1828, 1472 and 1952 s of CPU |
 
-The block rows are the wall times of the `signoff sim` runs named in Results.
+The loop cost was measured with `rusage all` in ngspice. A tt lock (build/manual/lock6, the same circuits but for VSTART's rppd) simulated 147 us in 2079 s of one core: 167 900 time points and 634 200 Newton iterations, 3.8 iterations a point, with 85% of the time in device load (305 hv and 18 lv MOS, about 3.3 ms an iteration). The locks of lock5 cost 12 s of one core a simulated microsecond at tt, 10 s at ss_cold and 15 s at ff_hot, against the plan's target of 6 s. A 16 us slice from enable at a 0.5 ns step cost 1.35 times the 1 ns step, and a 2 ns step took 12 Newton iterations a point.
 
-The loop cost was measured on 12 us runs of fll_top from the AVDD ramp (`rusage all` in ngspice). At a 1 ns maximum step and tt, 12 us took 4.3 minutes: 15 300 time points and 62 700 Newton iterations, about 4 iterations a point, with 87% of the time in device load (333 PSP devices, about 3.5 ms an iteration). A 0.5 ns step took 7 minutes for the same 12 us. The lock bench at tt simulates about 240 us (62 us of start and HOLD allowance, then five envelopes of 70 SC periods), about 80 minutes at the measured rate.
-
-CI time: `.ci/run` in a clean clone of 7d50cfe took 50.5 minutes on 8 cores (85 minutes of CPU), set by the lock bench's 50-minute limit, with the block benches running beside it. It stays within the planned hour but not within the specification's 30-minute aim.
+CI time: `.ci/run` in a clean clone of 3609b77 took 33.2 minutes on 8 cores (121 minutes of CPU), set by the lock at tt, with the block benches running beside the three locks. It stays within the planned hour but not within the specification's 30-minute aim. The R step (two locks of about 75 minutes of one core at tt) and the four mismatch samples would take CI past the hour, so they are make targets.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and fll_top |
-| benches/ | ngspice decks, the whole-loop fixture, and loop.toml with the supply run kept out of CI |
+| benches/ | ngspice decks, the whole-loop fixture, and loop.toml with the loop runs kept out of CI |
 | tools/ | lock runs and their figures (lock_bench.py, fll_measure.py) and ring phase spacing (phase_spacing.py) |
 | tests/ | unit tests of the measurement code, and planted faults in tests/faults/ |
 | signoff/ | the locked limits, the project's configuration and the pending list |

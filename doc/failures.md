@@ -9,8 +9,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Simulation cost.** The plan assumed about 1 s of ngspice time per SC period. The PSP hv models cost about 30 to 50 us per device and time point, and the ring with level_down gives 36 fast edges a period. The measured cost is in the README.
 - **Runaway Newton iterates.** With a 1 ns maximum step the whole loop stopped with "timestep too small" 1 to 10 us after enable at every corner, and the first-cut netlist stopped at 114 us at tt. ngspice's debug output only names the first node of the matrix as NaN, and the last accepted points show a clock_gen edge in progress (PH1 rising with the first divider stage) and no node outside the rails, so the runaway is in a rejected iterate. ngspice restarts Newton from the failed iterate after a step cut, so one NaN ends the run. The PSP models have no Newton voltage limiting, so a regenerating latch node of 1 fF can be thrown far off in one iterate.
   - Fix in clock_gen: a 4 fF cap_cmim on every net, long storage inverters and keepers in the divider, long cross devices in the CK/CKB pair. With it tt runs through at 1 ns, and the clock_gen bench runs to the end at tt and ss_cold for the first time.
-  - Still open: at ff_hot the loop stops within about 1 us of enable whatever is changed in clock_gen (the stop time did not move when the divider or the tap boost changed), and removing any one of level_down, gm_cell, loop_cap or the bridge moved it. ss_cold stops in some runs. itl4 had no effect, trtol = 1 and abstol changes did not help, and pivrel = 1e-2, rshunt = 1e12 and the 0.5 ns step helped in some runs and not in others.
-- **VSTART off in the loop.** The vco bench puts the ring at VSTART within 0.14% of f0 at tt, but in the hand-run lock at tt the ring ran 8.7% fast when HOLD fell, and VLPF was 15.4 mV above VSTART. The ring in the loop carries the clock_gen taps and the loop's loads, which the vco bench does not copy. Still open: VSTART must be refitted on the loop, or the vco bench given the loop's loads.
+  - Later: with the level_down, clock_gen and bridge of this revision, whole locks at tt, ss_cold and ff_hot run through at the 1 ns step with default tolerances. A lock at tt with chgtol = 1e-13 (13% fewer iterations) stopped on a NaN 113 us in, and the same deck rerun with `.save all` from 112.6 us went through, so the failure depends on the step history and could not be traced to a node. The loop benches keep the default chgtol.
+- **VSTART off in the loop.** The vco bench put the ring at VSTART within 0.14% of f0 at tt, but in a lock at tt the ring ran 8.7% fast when HOLD fell. The vco and level_down benches did not load the ring as the loop does (see vco below); with the loop's loads and a refitted VSTART the ring runs within 1% of the locked period when HOLD falls. The 15 mV of VLPF − VSTART printed at the HOLD edge is VSTART kicked down by the follower's input pair switching off, not VLPF moving; VLPF is within 1.3 mV of VSTART just before.
 - **Loop too slow for CI.** At a 1 ns step the loop costs about 20 s of one core a simulated microsecond with the machine shared by eight runs (12 us at tt: 15 300 time points, 62 700 Newton iterations). Device load is 87% of the time, about 3.5 ms an iteration for 333 PSP devices, so the cost tracks the device count. A 0.5 ns step costs about 1.6 times as much. A lock at tt needs about 240 us, so the lock bench is cut by its time limit in CI and the loop rows stay pending.
 
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
@@ -58,6 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **VSTART fitted to the wrong loads.** The vco and level_down benches loaded the ring with plain inverters and 4 fF routes, heavier than the loop's level_down inputs (one of them a source follower), so VSTART was fitted to a slower ring and the loop ran 8% fast during HOLD. Both benches now carry the loop's loads: the level_down cell with the flip-flop D pins, 2 fF routes and copies of the two clock_gen tap stages. VSTART was refitted and lands within 1% at every corner.
 - **VSTART read high in the vco bench.** 1 pF on VCTRL against a VSTART node of several MOhm let the ring start pull VSTART about 2 mV off. The bench now has 600 pF there, as CLPF.
 - **f0 reference 0.66% off.** The vco bench's reference capacitor was 18.2 um square against the bridge's 18.26 um.
+- **VSTART aimed at the wrong corner.** Shortening VSTART's rppd from 4000 to 3920 um moved the tt start from 0.6% fast to 0.5% slow against the locked period, but the lock at tt still stopped at 147 us, and at ss_cold, where the envelope is 47 us, the start error grew to about 1.5% and the CI lock of that commit was still drifting 0.35% a window 125 us after enable. XRV went back to 4000 um, which starts ss_cold within 0.5% of its lock.
 
 ## clock_gen
 
