@@ -51,7 +51,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The rhigh local spread against a nominal R·C adds 0.6 to 0.8% to the worst mismatch sample.
      - moderate
      - R·C is taken from the same instances in the same run (r_dc of the transducer and the capacitance of C), and R is 2 um wide.
-     - `make mismatch`, four samples of the lock at tt, kept out of CI for its cost and not run yet (signoff/pending).
+     - `make mismatch`, four samples of the lock at tt, kept out of CI for its cost: period error +0.219 to +0.374% (README).
    * - R9
      - No run carries PH[8:0] into the counter, so level_down driving the synchronisers at 1.08 V is never shown.
      - moderate

@@ -34,7 +34,7 @@ The figures come from `.ci/run` in a clean clone of commit 3609b77, with an empt
 | analog_power: AVDD power while locked | at most 26 uW | 20.47 | | | met |
 | period_accuracy: locked period against R·C, before trim | -2 to 2 % | +0.374 | +0.261 | +0.392 | met on the schematic; the extracted core is not built yet |
 | r_step: period step for a 1% R step | 0.97 to 1.03 % | | | | pending, a make target outside CI |
-| period_mismatch: locked period with mismatch, 4 samples | -2 to 2 % | see Whole loop | | | pending, a make target outside CI |
+| period_mismatch: locked period with mismatch, 4 samples | -2 to 2 % | +0.22 to +0.37 | | | pending in CI, met by `make mismatch` (Whole loop) |
 | gm_dc_gain: gm cell DC gain, choppers held | at least 70 dB | 92.4 | 93.0 | 87.7 | met |
 | bias_startup: bias start from EN and from an AVDD ramp | at most 50 us | 6.27 | 7.45 | 5.41 | met |
 | precharge: VLPF within 5 mV of VSTART during HOLD | at most 15 us | 8.8 | 7.0 | 8.5 | met (own row) |
@@ -84,7 +84,7 @@ Runs outside CI on the circuits of this revision or the one before it (e9dcc61, 
 |---|---|---|
 | lock6, e9dcc61, tt | lock | stopped at 147 us, period 504.83 ns, error +0.326%, 20.5 uW, 2079 s of one core |
 | CI of e9dcc61 | lock at ss_cold | still drifting 0.35% a window 125 us after EN, so the run was stopped and VSTART's rppd set back |
-| mismatch, e9dcc61, tt | `make mismatch`, four samples | samples 1 and 2 locked at +0.346% and +0.374% (R·C 503.99 and 503.28 ns); samples 3 and 4 started up to 3% off and were still settling 180 us after EN when this was written |
+| mismatch, e9dcc61, tt | `make mismatch`, four samples | all four locked, period error +0.219 to +0.374% against R·C of the same instances (period_mismatch met on the schematic); with mismatch the ring at VSTART was −13.9 to +10.7% off R·C when HOLD fell and HOLD lasted 17.4 to 27.7 us after EN, so the locks took 68 to 198 us; 39 to 60 minutes of one core a sample |
 | rstep, tt | `make rstep` | not run to its end on this revision (stopped to free the machine for CI); the last R step measured, 0.997% for a 1.00% step, was on the loop of 897cd36, without the precharge, and with the second lock not settled to 0.1% |
 | 0.5 ns step, tt | lock at half the maximum step | started, then stopped to keep the machine at eight simulations while CI ran; not run |
 

@@ -59,6 +59,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **VSTART read high in the vco bench.** 1 pF on VCTRL against a VSTART node of several MOhm let the ring start pull VSTART about 2 mV off. The bench now has 600 pF there, as CLPF.
 - **f0 reference 0.66% off.** The vco bench's reference capacitor was 18.2 um square against the bridge's 18.26 um.
 - **VSTART aimed at the wrong corner.** Shortening VSTART's rppd from 4000 to 3920 um moved the tt start from 0.6% fast to 0.5% slow against the locked period, but the lock at tt still stopped at 147 us, and at ss_cold, where the envelope is 47 us, the start error grew to about 1.5% and the CI lock of that commit was still drifting 0.35% a window 125 us after enable. XRV went back to 4000 um, which starts ss_cold within 0.5% of its lock.
+- **Still open: VSTART spread with mismatch.** In four mismatch samples at tt the ring at VSTART was −13.9 to +10.7% off R·C when HOLD fell, against ±5% without mismatch, and the locks took 68 to 198 us. The VSTART replica is one 1/4 um device and an rppd against the VCO's own input device and degeneration resistor, so their local mismatch reaches VSTART directly. Larger or common-centroid replica devices would cut it.
 
 ## clock_gen
 
