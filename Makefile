@@ -4,19 +4,23 @@ PYTHON ?= python3
 
 CORNER ?= tt
 
-.PHONY: all check lock-tt rstep mismatch supply test unit signoff clean crossing-ff-low
+.PHONY: all check layout extracted picture lock-tt cost rstep mismatch supply test unit signoff clean crossings
 
 all: check
 
 # NETLIST AND CONFIGURATION CHECKS
 check:
-	for config in $(SIGNOFF_CONFIGS) benches/loop.toml; do signoff validate $$config || exit 1; done
+	for config in $(SIGNOFF_CONFIGS) benches/loop.toml benches/crossings.toml; do signoff validate $$config || exit 1; done
 
 # MAIN JOB
 # the whole loop from enable at tt: period, R*C, error and power, without the
 # time limit that the lock bench has in CI
 lock-tt:
 	signoff sim benches/loop.toml lock --corner tt
+
+# CPU of one core a simulated microsecond, over 20 us of the loop after HOLD
+cost:
+	signoff sim benches/loop.toml cost --corner $(CORNER)
 
 # LONG LOOP RUNS
 # two locks side by side, R and R + 1%, each six envelopes after HOLD
@@ -31,11 +35,27 @@ mismatch:
 supply:
 	signoff sim benches/loop.toml supply --corner $(CORNER)
 
+# DRAWN CORE
+# bridge and gm_cell into build/gds, from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# doc/core_layout.png from the drawn core
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
+# Magic's netlists of the drawn cells, with identical parallel fingers merged
+# for the loop benches (tools/merge_parallel.py)
+extracted: layout
+	signoff extract signoff/core.toml bridge gm_cell
+	mkdir -p build/merged
+	for cell in bridge gm_cell; do $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 test: check unit signoff
@@ -44,7 +64,9 @@ clean:
 	rm -rf build
 
 # CROSSING RECORDS
-# ff MOS at 110 C with AVDD at its low end, where the gm output ceiling is lowest
-crossing-ff-low:
-	signoff sim signoff/tsense.toml gm_ac --corner ff_hot --at vdd=3.0
-	signoff sim signoff/tsense.toml vco --corner ff_hot --at vdd=3.0
+# each block bench once at the five crossing corners, kept out of CI for its cost
+CROSSING_CORNERS := ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs
+CROSSING_BENCHES := bias_start bridge_ceff gm_ac loop_cap vco level_down clock_gen
+
+crossings:
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2

@@ -1,7 +1,7 @@
 bridge effective switched capacitance
 .options num_threads=1 method=gear reltol=1e-4
 
-* R*C OF THE INSTANCES, FROM AN OPERATING POINT
+* R*C FROM AN OPERATING POINT
 .param tper=500n
 .param tgap=15n
 .param tedge=3n
@@ -26,17 +26,25 @@ RP1B p1bs ph1b 2k
 RP2 p2s ph2 2k
 RP2B p2bs ph2b 2k
 
+* R AND C OF THE KIT
+* Copies of the bridge's XR and XC with nothing across them, as XR is in the
+* operating point. The drawn bridge renumbers its devices, so they can't be probed.
+XRKIT rkit 0 0 rhigh w=2u l=68.415u b=19
+VRKIT rkit 0 0
+XCKIT ckit 0 cap_cmim w=18.26u l=18.26u
+VCKIT ckit 0 0
+
 * SHUNT CAPACITOR ALONE
-* a separate bridge_cf, measured by AC at the ends and the middle of the VA range
-XCF cf_gate 0 bridge_cf
+* a copy of the bridge's XCF, measured by AC at the ends and the middle of the VA range
+XCF 0 cf_gate 0 0 sg13_hv_nmos w=104u l=20u m=4
 VCF cf_gate 0 dc 1.65 ac 1
 
 .ic v(va)={vdd/2} v(vb)={vdd/2}
 
 .control
 op
-let rdc = @n.xdut.xr.nr1[r_dc]
-let cap = @c.xdut.xc.c1[capacitance]
+let rdc = @n.xrkit.nr1[r_dc]
+let cap = @c.xckit.c1[capacitance]
 let rc = rdc*cap
 set rdcv = "$&rdc"
 set capv = "$&cap"

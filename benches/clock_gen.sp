@@ -3,12 +3,16 @@ clock_gen testbench
 * ring period of the corner, picked from the supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot)
 .param tper = {vdd < 3.15 ? 769n : (vdd > 3.45 ? 278n : 500n)}
 .param ten = 1u
-* taps stop after ntap periods, once the phase and chopper figures are taken
-.param ntap = {vdd < 3.15 ? 62 : (vdd > 3.45 ? 120 : 84)}
-* EN2 drops about 1 us after HOLD2 has fallen, and the run ends about 1 us
+* The taps start 30 us after EN, at least 3 us before HOLD falls, and stop
+* after ntap periods, once the phase and chopper figures are taken. Nothing
+* is measured on the taps before HOLD falls, and the quiet start saves run
+* time.
+.param ttap = {ten + 30u}
+.param ntap = {vdd < 3.15 ? 38 : (vdd > 3.45 ? 50 : 49)}
+* EN2 drops about 2 us after HOLD2 has fallen, and the run ends about 2 us
 * after HOLD2 falls again
-.param tdrop = {vdd > 3.45 ? 27.5u : 32u}
-.param tstop = {vdd < 3.15 ? 58.5u : (vdd > 3.45 ? 52u : 59.5u)}
+.param tdrop = {vdd > 3.45 ? 39.5u : 45.5u}
+.param tstop = {vdd < 3.15 ? 85u : (vdd > 3.45 ? 75.5u : 86.5u)}
 
 .options num_threads=1 method=gear klu
 
@@ -23,8 +27,8 @@ XBIAS AVDD 0 EN VBP VBN VSTART READY bias
 * RING TAP STAND-IN
 * 25% ramps and 25% flats through the output resistance of a ring stage. Both
 * taps sit high until the ring starts, as P0 and P2 do while the VCO is off.
-VTA tapa_src 0 PULSE({vdd} 0 {ten+0.2u} {tper/4} {tper/4} {tper/4} {tper} {ntap})
-VTB tapb_src 0 PULSE({vdd} 0 {ten+0.2u+tper/9} {tper/4} {tper/4} {tper/4} {tper} {ntap})
+VTA tapa_src 0 PULSE({vdd} 0 {ttap} {tper/4} {tper/4} {tper/4} {tper} {ntap})
+VTB tapb_src 0 PULSE({vdd} 0 {ttap+tper/9} {tper/4} {tper/4} {tper/4} {tper} {ntap})
 RTA tapa_src TAPA 50k
 RTB tapb_src TAPB 50k
 CTA TAPA 0 2f   ; tap route

@@ -1,5 +1,6 @@
 level-down edge spacing on the ring with synchroniser loads
 .include $ROOT/benches/counter_load.sp
+.include $ROOT/cells/clock_gen.sp
 .options num_threads=1 method=gear reltol=1e-4
 
 * SUPPLIES AND CONTROL
@@ -38,33 +39,14 @@ XBIAS avdd 0 enb vbp vbn vstart ready bias
 .nodeset v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(p6)={vdd} v(p7)=0 v(p8)={vdd}
 
 * CLOCK_GEN TAP STAGES
-* copies of the two starved tap stages of clock_gen and their bias pair, with
-* the reset pull-down off as it is while the loop runs
+* the two tap stages of clock_gen with a copy of their bias pair, and the
+* reset pull-down off as it is while the loop runs
 XCGBN cgvbp vbn 0 0 sg13_hv_nmos w=0.3u l=4u
 XCGBP cgvbp cgvbp avdd avdd sg13_hv_pmos w=0.3u l=4u
 Cw_cgvbp cgvbp 0 1f
 XCn_cgvbp cgvbp 0 cap_cmim w=1.6u l=1.6u
-.subckt tap_stage avdd vbp vbn tap
-XPS pu vbp avdd avdd sg13_hv_pmos w=0.3u l=0.6u
-XPB pu y avdd avdd sg13_hv_pmos w=0.3u l=0.4u
-XPI x tap pu avdd sg13_hv_pmos w=0.3u l=0.4u
-XNI x tap pd 0 sg13_hv_nmos w=0.3u l=0.45u
-XNS pd vbn 0 0 sg13_hv_nmos w=0.6u l=0.45u
-XNB pd y 0 0 sg13_hv_nmos w=0.3u l=0.45u
-XNR x 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
-XYP y x avdd avdd sg13_hv_pmos w=0.3u l=2u
-XYN y x 0 0 sg13_hv_nmos w=0.3u l=4u
-Cw_x x 0 1f
-XCn_x x 0 cap_cmim w=1.6u l=1.6u
-Cw_y y 0 1f
-XCn_y y 0 cap_cmim w=1.6u l=1.6u
-Cw_pu pu 0 1f
-XCn_pu pu 0 cap_cmim w=1.6u l=1.6u
-Cw_pd pd 0 1f
-XCn_pd pd 0 cap_cmim w=1.6u l=1.6u
-.ends tap_stage
-XTAPA avdd cgvbp vbn p0 tap_stage
-XTAPB avdd cgvbp vbn p2 tap_stage
+XTAPA p0 tapa_y 0 cgvbp vbn avdd 0 clock_gen_tap
+XTAPB p2 tapb_y 0 cgvbp vbn avdd 0 clock_gen_tap
 
 XDUT dvdd 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 level_down
 

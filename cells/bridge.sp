@@ -1,10 +1,3 @@
-.subckt bridge_cf VA AVSS
-* 34.8 pF in inversion at tt (69 to 72 C over VA 1.2 to 2.1 V), and 60.8 C at
-* ss_cold, where C is 10% larger (cap wcs) and the MOS capacitor 3% smaller.
-* No larger, because R*Cf is the loop's settling envelope
-XM AVSS VA AVSS AVSS sg13_hv_nmos w=104u l=20u m=4
-.ends
-
 .subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB rscale=1
 
 * ENABLE
@@ -18,11 +11,16 @@ XMSWB TOPB ENB AVDD AVDD sg13_hv_pmos w=2u l=0.4u
 
 * TRANSDUCER
 * rhigh 1 MOhm at tt and 27 C, 2u wide to keep local spread and 1/f noise low
-XR TOPR VA AVSS rhigh w=2u l={1412u*rscale}
+* Drawn with 19 bends: 20 x 68.415u plus 43.68u of bends make the 1412u. The
+* second term of l scales the bends too, so that rscale scales all of R.
+XR TOPR VA AVSS rhigh w=2u l={68.415u*rscale + (rscale - 1)*2.184u} b=19
 
 * SHUNT CAPACITOR
-* Cf is a cell of its own, so that bridge_ceff measures this very device
-XCF VA AVSS bridge_cf
+* 34.8 pF in inversion at tt (69 to 72 C over VA 1.2 to 2.1 V), and 60.8 C at
+* ss_cold, where C is 10% larger (cap wcs) and the MOS capacitor 3% smaller.
+* No larger, because R*Cf is the loop's settling envelope. bridge_ceff measures
+* a copy of this device by AC, so the two must keep the same size.
+XCF AVSS VA AVSS AVSS sg13_hv_nmos w=104u l=20u m=4
 
 * SWITCHED CAPACITOR
 * one cap_cmim with its bottom plate on AVSS
@@ -35,8 +33,15 @@ XTG1P CT PH1B AVSS AVDD sg13_hv_pmos w=0.3u l=0.4u
 
 * REFERENCE DIVIDER
 * two rppd of 3 MOhm, 0.55 uA, laid out as a common-centroid pair
-XRREFT TOPB VB AVSS rppd w=1u l=11600u
-XRREFB VB AVSS AVSS rppd w=1u l=11600u
+* each in four segments of 2900u (20 x 143.795u and 19 bends)
+XRREFT1 TOPB RT1 AVSS rppd w=1u l=143.795u b=19
+XRREFT2 RT1 RT2 AVSS rppd w=1u l=143.795u b=19
+XRREFT3 RT2 RT3 AVSS rppd w=1u l=143.795u b=19
+XRREFT4 RT3 VB AVSS rppd w=1u l=143.795u b=19
+XRREFB1 VB RB1 AVSS rppd w=1u l=143.795u b=19
+XRREFB2 RB1 RB2 AVSS rppd w=1u l=143.795u b=19
+XRREFB3 RB2 RB3 AVSS rppd w=1u l=143.795u b=19
+XRREFB4 RB3 AVSS AVSS rppd w=1u l=143.795u b=19
 * CB about 10 pF, tau near 15 us against the divider's 1.5 MOhm
 XCB AVSS VB AVSS AVSS sg13_hv_nmos w=58u l=20u m=2
 
@@ -47,23 +52,13 @@ XCB AVSS VB AVSS AVSS sg13_hv_nmos w=58u l=20u m=2
 * XMPRE is XMSWB scaled by the resistance ratio of the two dividers (30), so
 * PRE and VB sit at the same fraction of AVDD over the corners
 XMPRE TOPP HOLDB AVDD AVDD sg13_hv_pmos w=60u l=0.4u ng=6
-XRPRET TOPP PRE AVSS rppd w=0.5u l=194u  ; 100 kOhm
-XRPREB PRE AVSS AVSS rppd w=0.5u l=194u
+XRPRET TOPP PRE AVSS rppd w=0.5u l=64.18u b=2  ; 100 kOhm, 194u with two bends
+XRPREB PRE AVSS AVSS rppd w=0.5u l=64.18u b=2
 * minimum gates, about 15 kOhm on at mid-rail; VA settles in about 2 us
 XTGAN VA HOLD PRE AVSS sg13_hv_nmos w=0.3u l=0.45u
 XTGAP VA HOLDB PRE AVDD sg13_hv_pmos w=0.3u l=0.4u
 XTGBN VB HOLD PRE AVSS sg13_hv_nmos w=0.3u l=0.45u
 XTGBP VB HOLDB PRE AVDD sg13_hv_pmos w=0.3u l=0.4u
 
-* WIRE LOADS
-* VA 150 um and CT 20 um of route at 0.1 fF/um, VB 100 um
-CWVA VA AVSS 15f
-CWCT CT AVSS 2f
-CWVB VB AVSS 10f
-CWENB ENB AVSS 1f
-CWTOPR TOPR AVSS 1f
-CWTOPB TOPB AVSS 1f
-CWTOPP TOPP AVSS 1f
-CWPRE PRE AVSS 2f
 .ends
 

@@ -9,24 +9,25 @@
 * MAN opens the master and SLN the slave, each with its complement. Each
 * stage after the first is clocked by QB and Q of the one before, and QB
 * switches first, so the two gates overlap by one inverter delay at most,
-* far less than the loop delay through three inverters. The storage
-* inverters and keepers are long, so the stage regenerates slowly and its
-* storage nodes never run ahead of the time step (see NODE CAPACITORS).
+* far less than the loop delay through three inverters. The keepers are
+* long, so the stage regenerates slowly and its storage nodes never run ahead
+* of the time step (see NODE CAPACITORS). Storage inverters of L = 1u drew
+* about a fifth more current on their slow edges.
 .subckt clock_gen_toggle SLN SLNB MAN MANB Q QB AVDD AVSS
 XMTN m MAN Q AVSS sg13_hv_nmos w=0.3u l=0.45u
 XMTP m MANB Q AVDD sg13_hv_pmos w=0.3u l=0.4u
-XMIP mk m AVDD AVDD sg13_hv_pmos w=0.3u l=1u     ; slow storage inverter, 4:1 over the keeper
-XMIN mk m AVSS AVSS sg13_hv_nmos w=0.3u l=1u
+XMIP mk m AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u   ; storage inverter, 7:1 over the keeper
+XMIN mk m AVSS AVSS sg13_hv_nmos w=0.3u l=0.6u
 XMKP m mk AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; keeper against leakage only
 XMKN m mk AVSS AVSS sg13_hv_nmos w=0.3u l=4u
 XSTN s SLN mk AVSS sg13_hv_nmos w=0.3u l=0.45u
 XSTP s SLNB mk AVDD sg13_hv_pmos w=0.3u l=0.4u
-XSIP QB s AVDD AVDD sg13_hv_pmos w=0.3u l=1u     ; slow storage inverter, 4:1 over the keeper
-XSIN QB s AVSS AVSS sg13_hv_nmos w=0.3u l=1u
+XSIP QB s AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u   ; storage inverter, 7:1 over the keeper
+XSIN QB s AVSS AVSS sg13_hv_nmos w=0.3u l=0.6u
 XSKP s QB AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; keeper against leakage only
 XSKN s QB AVSS AVSS sg13_hv_nmos w=0.3u l=4u
-XOP Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=1u     ; as slow as the storage inverters
-XON Q QB AVSS AVSS sg13_hv_nmos w=0.3u l=1u
+XOP Q QB AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u   ; writes the master through the TG against the keeper
+XON Q QB AVSS AVSS sg13_hv_nmos w=0.3u l=0.6u
 Cw_m m AVSS 1f   ; 10 um at 0.1 fF/um
 XCn_m m AVSS cap_cmim w=1.6u l=1.6u
 Cw_mk mk AVSS 1f
@@ -37,6 +38,35 @@ Cw_qb QB AVSS 1f
 XCn_qb QB AVSS cap_cmim w=1.6u l=1.6u
 Cw_q Q AVSS 1f
 XCn_q Q AVSS cap_cmim w=1.6u l=1.6u
+.ends
+
+* TAP STAGE
+* One unit inverter gate on the ring node, starved at both rails, so the
+* crowbar current on the slow ring edge stays at the starve current. The boost
+* beside each starver is switched on by Y once x has moved and latches the
+* stage, so x settles quickly at the end of the edge. Both stages trip at the
+* same points, so their offset drops out of the gap. The y inverter must stay
+* weak. With L = 1u and 2u the stage regenerated within one time step and the
+* run stopped on a NaN, and starving it from pu and pd let Y follow the starve
+* node.
+.subckt clock_gen_tap TAP Y RST VBP VBN AVDD AVSS
+XPS pu VBP AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u    ; starve, about 0.45 uA, near the NMOS side
+XPB pu Y AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u      ; boost
+XPI x TAP pu AVDD sg13_hv_pmos w=0.3u l=0.4u       ; unit input
+XNI x TAP pd AVSS sg13_hv_nmos w=0.3u l=0.45u      ; unit input
+XNS pd VBN AVSS AVSS sg13_hv_nmos w=0.6u l=0.45u   ; starve, about 0.5 uA
+XNB pd Y AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u     ; boost
+XNR x RST AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u    ; rests in PH1 while in reset
+XYP Y x AVDD AVDD sg13_hv_pmos w=0.3u l=2u         ; weak, limits crowbar on the slow part of x
+XYN Y x AVSS AVSS sg13_hv_nmos w=0.3u l=4u         ; weak, limits crowbar on the slow part of x
+Cw_x x AVSS 1f   ; 10 um at 0.1 fF/um
+XCn_x x AVSS cap_cmim w=1.6u l=1.6u
+Cw_y Y AVSS 1f
+XCn_y Y AVSS cap_cmim w=1.6u l=1.6u
+Cw_pu pu AVSS 1f
+XCn_pu pu AVSS cap_cmim w=1.6u l=1.6u
+Cw_pd pd AVSS 1f
+XCn_pd pd AVSS cap_cmim w=1.6u l=1.6u
 .ends
 
 .subckt clock_gen AVDD AVSS EN READY VBN TAPA TAPB PH1 PH1B PH2 PH2B CK CKB HOLD HOLDB
@@ -64,52 +94,15 @@ Cw_rst rst AVSS 1f
 XCn_rst rst AVSS cap_cmim w=1.6u l=1.6u
 
 * TAP STAGES
-* One unit inverter gate on each tap, starved at both rails, so the crowbar
-* current on the slow ring edge stays at the starve current. The boost beside
-* each starver is switched on by y once x has moved and latches the stage, so
-* x settles quickly at the end of the edge. Both stages trip at the same
-* points, so their offset drops out of the gap. The y inverter must stay weak.
-* With L = 1u and 2u the stage regenerated within one time step and the run
-* stopped on a NaN, and starving y from pu and pd let y follow the starve node.
-XPSA pua vbp AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u   ; starve, about 0.45 uA, near the NMOS side
-XPBA pua ya AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; boost
-XPIA xa TAPA pua AVDD sg13_hv_pmos w=0.3u l=0.4u    ; unit input
-XNIA xa TAPA pda AVSS sg13_hv_nmos w=0.3u l=0.45u   ; unit input
-XNSA pda VBN AVSS AVSS sg13_hv_nmos w=0.6u l=0.45u  ; starve, about 0.5 uA
-XNBA pda ya AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; boost
-XNRA xa rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; rests in PH1 while in reset
-XYAP ya xa AVDD AVDD sg13_hv_pmos w=0.3u l=2u       ; weak, limits crowbar on the slow part of x
-XYAN ya xa AVSS AVSS sg13_hv_nmos w=0.3u l=4u       ; weak, limits crowbar on the slow part of x
-XPSB pub vbp AVDD AVDD sg13_hv_pmos w=0.3u l=0.6u   ; starve, about 0.45 uA, near the NMOS side
-XPBB pub yb AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; boost
-XPIB xb TAPB pub AVDD sg13_hv_pmos w=0.3u l=0.4u    ; unit input
-XNIB xb TAPB pdb AVSS sg13_hv_nmos w=0.3u l=0.45u   ; unit input
-XNSB pdb VBN AVSS AVSS sg13_hv_nmos w=0.6u l=0.45u  ; starve, about 0.5 uA
-XNBB pdb yb AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; boost
-XNRB xb rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; rests in PH1 while in reset
-XYBP yb xb AVDD AVDD sg13_hv_pmos w=0.3u l=2u       ; weak, limits crowbar on the slow part of x
-XYBN yb xb AVSS AVSS sg13_hv_nmos w=0.3u l=4u       ; weak, limits crowbar on the slow part of x
-Cw_xa xa AVSS 1f   ; 10 um at 0.1 fF/um
-XCn_xa xa AVSS cap_cmim w=1.6u l=1.6u
-Cw_xb xb AVSS 1f
-XCn_xb xb AVSS cap_cmim w=1.6u l=1.6u
-Cw_ya ya AVSS 1f
-XCn_ya ya AVSS cap_cmim w=1.6u l=1.6u
-Cw_yb yb AVSS 1f
-XCn_yb yb AVSS cap_cmim w=1.6u l=1.6u
-Cw_pua pua AVSS 1f
-XCn_pua pua AVSS cap_cmim w=1.6u l=1.6u
-Cw_pda pda AVSS 1f
-XCn_pda pda AVSS cap_cmim w=1.6u l=1.6u
-Cw_pub pub AVSS 1f
-XCn_pub pub AVSS cap_cmim w=1.6u l=1.6u
-Cw_pdb pdb AVSS 1f
-XCn_pdb pdb AVSS cap_cmim w=1.6u l=1.6u
+XTAPA TAPA ya rst vbp VBN AVDD AVSS clock_gen_tap
+XTAPB TAPB yb rst vbp VBN AVDD AVSS clock_gen_tap
 
 * SC PHASES
 * PH1 while both taps are high and PH2 while both are low. TAPB lags TAPA by
 * two stage delays, which is the gap on each side. PH1 and PH2B come from
-* long inverters, which draw little crowbar current on the loaded edges.
+* minimum inverters. Long ones (L = 2u and 4u) put about 8 fF of gate on PH1B
+* and PH2 and gave slow divider clock edges, which cost more current than
+* their crowbar saved.
 XP1A PH1B ya AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XP1B PH1B yb AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XN1A PH1B ya n1 AVSS sg13_hv_nmos w=0.3u l=0.45u
@@ -118,10 +111,10 @@ XP2A n2 ya AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XP2B PH2 yb n2 AVDD sg13_hv_pmos w=0.3u l=0.4u
 XN2A PH2 ya AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 XN2B PH2 yb AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XI1P PH1 PH1B AVDD AVDD sg13_hv_pmos w=0.3u l=2u    ; weak, PH1B edge is loaded
-XI1N PH1 PH1B AVSS AVSS sg13_hv_nmos w=0.3u l=4u    ; weak, PH1B edge is loaded
-XI2P PH2B PH2 AVDD AVDD sg13_hv_pmos w=0.3u l=2u    ; weak, PH2 edge is loaded
-XI2N PH2B PH2 AVSS AVSS sg13_hv_nmos w=0.3u l=4u    ; weak, PH2 edge is loaded
+XI1P PH1 PH1B AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; minimum, least gate on PH1B
+XI1N PH1 PH1B AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; minimum, least gate on PH1B
+XI2P PH2B PH2 AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; minimum, least gate on PH2
+XI2N PH2B PH2 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u   ; minimum, least gate on PH2
 Cw_n1 n1 AVSS 1f
 XCn_n1 n1 AVSS cap_cmim w=1.6u l=1.6u
 Cw_n2 n2 AVSS 1f
@@ -152,10 +145,10 @@ XCn_k2 k2 AVSS cap_cmim w=1.6u l=1.6u
 * tmr ramps from zero on a bias current once the reset is released. The
 * trip point sits two PMOS source-gate drops below AVDD, which falls at the
 * slow, cold corner where the current is smallest and so keeps the time
-* within 20 to 35 us over the corners.
+* within 30 to 50 us over the corners.
 XTC tmr vbp AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; about 20 nA charge current
 XTR tmr rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u  ; reset
-XTCAP tmr AVSS cap_cmim w=13u l=13u                ; sets the hold time, about 25 us at tt
+XTCAP tmr AVSS cap_cmim w=16u l=16u                ; sets the hold time, about 38 us at tt
 XCD sh sh AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u     ; first source-gate drop
 XCI cmp tmr sh AVDD sg13_hv_pmos w=0.3u l=0.4u     ; second drop, comparator input
 XCS cmp VBN AVSS AVSS sg13_hv_nmos w=0.3u l=4u     ; about 40 nA sink

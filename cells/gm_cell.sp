@@ -73,26 +73,4 @@ XMDN VCN VCN AVSS AVSS sg13_hv_nmos w=0.5u l=20u  ; long, sets X5 and X6 near 0.
 * OUTPUT SWITCH
 XMO1 OI HOLDB OUT AVSS sg13_hv_nmos w=0.5u l=0.45u  ; open while HOLD is high
 XMO2 OI HOLD OUT AVDD sg13_hv_pmos w=0.5u l=0.4u
-* WIRE LOADS
-* every inner net about 10 um of route at 0.1 fF/um, the pair nodes matched
-CWTAIL TAIL AVSS 1f
-CWCKN CKN AVSS 1f
-CWCKBN CKBN AVSS 1f
-CWG1 G1 AVSS 1f
-CWG2 G2 AVSS 1f
-CWD1 D1 AVSS 1f
-CWD2 D2 AVSS 1f
-CWS3 S3 AVSS 1f
-CWS4 S4 AVSS 1f
-CWYD YD AVSS 1f
-CWOI OI AVSS 1f
-CWX5 X5 AVSS 1f
-CWX6 X6 AVSS 1f
-CWY7 Y7 AVSS 1f
-CWY8 Y8 AVSS 1f
-CWVCP VCP AVSS 1f
-CWVCN VCN AVSS 1f
-CWBP1 BP1 AVSS 1f
-CWBN1 BN1 AVSS 1f
-CWBP3 BP3 AVSS 1f
 .ends gm_cell

@@ -219,7 +219,7 @@ def write_run(directory, tag, periods, params=None):
     np.savetxt(os.path.join(directory, f"fll_wave_{tag}.txt"), np.column_stack(columns))
     with open(os.path.join(directory, f"fll_columns_{tag}.txt"), "w") as handle:
         handle.write("\n".join(waves) + "\n")
-    values = dict(PARAMS, t_stop=time[-1])
+    values = dict(PARAMS, t_stop=time[-1], time_after_hold=time[-1] - 20e-6, cpu_after_hold=100.0, cpu_end=300.0)
     values.update(params or {})
     with open(os.path.join(directory, f"fll_params_{tag}.txt"), "w") as handle:
         for key, value in values.items():
@@ -259,6 +259,31 @@ def test_lock_prints_figures_without_step(tmp_path, monkeypatch, capsys):
     assert "period_step_pct" not in figures
 
 
+def test_lock_prints_its_cost(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "a", [500e-9] * 200)
+    assert measure(tmp_path, "lock", monkeypatch) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["cost_s_per_us"]) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_cost_is_cpu_over_simulated_time():
+    params = {"t_stop": 60e-6, "time_after_hold": 40e-6, "cpu_after_hold": 500.0, "cpu_end": 620.0}
+    assert fm.simulation_cost(params) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_cost_with_times_swapped_fails():
+    params = {"t_stop": 40e-6, "time_after_hold": 60e-6, "cpu_after_hold": 500.0, "cpu_end": 620.0}
+    with pytest.raises(fm.MeasureError):
+        fm.simulation_cost(params)
+
+
+def test_run_without_cpu_record_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, "a", [500e-9] * 200)
+    lines = (tmp_path / "fll_params_a.txt").read_text().splitlines()
+    (tmp_path / "fll_params_a.txt").write_text("\n".join(line for line in lines if not line.startswith("cpu_end")))
+    assert measure(tmp_path, "lock", monkeypatch) == 1
+
+
 def test_rstep_prints_step(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "a", [500e-9] * 200)
     write_run(tmp_path, "b", [505e-9] * 200, params={"r_dc": 1.01e6})
@@ -291,17 +316,58 @@ def test_supply_pins_get_ammeters():
     assert "CW VA AVSS 8f" in top
 
 
+def test_bridge_devices_are_found_by_model():
+    netlist = (".subckt bridge_cf VA AVSS\nXM AVSS VA AVSS AVSS sg13_hv_nmos w=1u l=1u\n.ends\n"
+               ".subckt bridge AVDD AVSS VA\nX38 TOPR VA AVSS rhigh l=139u w=2u b=9\n"
+               "X16 CT AVSS cap_cmim l=18u w=18u\nX3 VB N1 AVSS rppd l=143u w=1u\n.ends\n"
+               ".subckt vco A B\nXRDEG A B B rhigh w=0.5u l=1760u\n.ends\n")
+    assert lb.bridge_devices(netlist) == ("x38", "x16")
+
+
+def test_bridge_with_two_transducers_fails():
+    netlist = ".subckt bridge A B\nXR A B B rhigh l=1u\nXR2 A B B rhigh l=1u\nXC A B cap_cmim\n.ends\n"
+    with pytest.raises(fm.MeasureError):
+        lb.bridge_devices(netlist)
+
+
+def test_netlist_without_bridge_fails():
+    with pytest.raises(fm.MeasureError):
+        lb.bridge_devices(".subckt vco A B\nXR A B B rhigh l=1u\n.ends\n")
+
+
 def test_top_without_blocks_fails():
     with pytest.raises(fm.MeasureError):
         lb.probed_top("CW VA AVSS 8f")
 
 
-def test_deck_carries_the_step_and_the_netlist():
-    deck, vectors, columns = lb.lock_deck("/h/header.spice", "/h/cells.spice", "b", lb.R_STEP, 0.0)
+SCHEMATIC_BRIDGE = ".subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB rscale=1\n.ends\n"
+EXTRACTED_BRIDGE = ".subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB\n.ends\n"
+
+
+def test_deck_carries_the_step_and_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_BRIDGE)
+    deck, vectors, columns = lb.lock_deck("/h/header.spice", str(netlist), "b", lb.R_STEP, 0.0)
     assert columns[0] == "clock" and "current_vco" in columns
     assert vectors[0] == "v(xtop.phi2)" and len(vectors) == len(columns)
     assert deck.splitlines()[0].startswith("fll_top lock run b")
-    assert ".include /h/cells.spice" in deck
+    assert f".include {netlist}" in deck
+    assert "bridge rscale={rscale}" in deck
     assert ".param rscale=1.01" in deck
     assert "$ROOT" not in deck
     assert ".control" not in deck
+
+
+def test_extracted_bridge_takes_no_scale(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_BRIDGE)
+    deck, _, _ = lb.lock_deck("/h/header.spice", str(netlist), "a", 1.0, 0.0)
+    assert "bridge rscale" not in deck
+    assert " bridge\n" in deck
+
+
+def test_step_on_extracted_bridge_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_BRIDGE)
+    with pytest.raises(fm.MeasureError):
+        lb.lock_deck("/h/header.spice", str(netlist), "b", lb.R_STEP, 0.0)

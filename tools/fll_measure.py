@@ -181,6 +181,19 @@ def run_figures(time, waves, params, window=WINDOW):
     return figures
 
 
+def simulation_cost(params):
+    """CPU seconds of the run's ngspice a simulated microsecond, from the first
+    pause after HOLD falls to the end of the run."""
+    try:
+        cpu = params["cpu_end"] - params["cpu_after_hold"]
+        span = params["t_stop"] - params["time_after_hold"]
+    except KeyError as error:
+        raise MeasureError(f"no CPU record {error} in the run's parameters")
+    if span <= 0 or cpu <= 0:
+        raise MeasureError(f"CPU record spans {span:.3g} s of simulated time and {cpu:.3g} s of CPU")
+    return cpu / (span * 1e6)
+
+
 def step_figures(params_a, run_a, params_b, run_b, mode):
     """Relative period change between two locks, per 1% of R or per volt of AVDD."""
     period_change = run_b["period_ns"] / run_a["period_ns"] - 1

@@ -16,10 +16,11 @@ TOP = os.path.join(ROOT, "cells", "fll_top.sp")
 FIXTURE = os.path.join(ROOT, "benches", "loop_fixture.sp")
 
 T_ENABLE = 2e-6          # EN edge in the fixture
-START_ALLOWANCE = 45e-6  # bias start and HOLD, the longest allowed
+START_ALLOWANCE = 60e-6  # bias start and HOLD, the longest allowed
 CF_OVER_C = 70           # settling envelope R*Cf in SC periods, Cf/C at tt and above
 R_STEP = 1.01            # transducer step of the second run
 SUPPLY_STEP = 0.15       # AVDD offset each side of the corner supply
+COST_SLICE = 20e-6       # simulated time after HOLD of the cost run
 
 # Larger steps let a Newton iterate of the PSP models run away (NaN, then
 # "timestep too small"), so every loop run keeps the 1 ns cap.
@@ -47,6 +48,7 @@ MODES = {
     "mismatch": {"runs": [("a", 1.0, 0.0)], "envelopes": 6, "early_stop": True},
     "rstep": {"runs": [("a", 1.0, 0.0), ("b", R_STEP, 0.0)], "envelopes": 6, "early_stop": False},
     "supply": {"runs": [("a", 1.0, -SUPPLY_STEP), ("b", 1.0, SUPPLY_STEP)], "envelopes": 6, "early_stop": False},
+    "cost": {"runs": [("a", 1.0, 0.0)], "envelopes": 0, "early_stop": False},
 }
 
 
@@ -71,10 +73,26 @@ def probed_top(text):
     return "\n".join(lines), blocks
 
 
+def has_rscale(netlist_text):
+    """True where the bridge subcircuit takes the transducer scale (a schematic)."""
+    for line in netlist_text.splitlines():
+        tokens = line.lower().split()
+        if len(tokens) > 1 and tokens[0] == ".subckt" and tokens[1] == "bridge":
+            return any(token.startswith("rscale=") for token in tokens)
+    raise fm.MeasureError("the netlist has no bridge subcircuit")
+
+
 def lock_deck(header, netlist, tag, rscale, avdd_offset):
     """The circuit of one run, and the vectors and names of its wave columns."""
     with open(TOP) as handle:
         top, blocks = probed_top(handle.read())
+    # an extracted bridge has a fixed transducer, so it takes no rscale
+    with open(netlist) as handle:
+        scalable = has_rscale(handle.read())
+    if not scalable:
+        if rscale != 1.0:
+            raise fm.MeasureError("a transducer step needs the bridge schematic (signoff sim --schematic)")
+        top = top.replace(" bridge rscale={rscale}", " bridge")
     with open(FIXTURE) as handle:
         fixture = handle.read().replace("$ROOT", ROOT)
     vectors = list(WAVES.values()) + [vector for _, vector in blocks]
@@ -94,6 +112,30 @@ def lock_deck(header, netlist, tag, rscale, avdd_offset):
         ".end",
     ]
     return "\n".join(lines), vectors, columns
+
+
+def bridge_devices(netlist_text):
+    """Instance names of the transducer (rhigh) and of C (cap_cmim) in the
+    bridge subcircuit, schematic or extracted."""
+    found = {"rhigh": [], "cap_cmim": []}
+    inside = False
+    for line in netlist_text.splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == "bridge"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            model = next((token for token in reversed(tokens[1:]) if "=" not in token), "")
+            if model.lower() in found:
+                found[model.lower()].append(keyword)
+    for model, names in found.items():
+        if len(names) != 1:
+            raise fm.MeasureError(f"the bridge subcircuit has {len(names)} {model} instances, not one")
+    return found["rhigh"][0], found["cap_cmim"][0]
 
 
 # RUNNING NGSPICE
@@ -133,6 +175,12 @@ class Simulator:
                 values[key] = value.strip()
         raise fm.MeasureError(f"ngspice of run {self.tag} has exited; see lock_{self.tag}.log")
 
+    def cpu_seconds(self):
+        """User and system CPU time of the ngspice process so far."""
+        with open(f"/proc/{self.process.pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def number(self, values, key):
         try:
             return float(values[key])
@@ -150,15 +198,16 @@ class Simulator:
         self.log.close()
 
 
-def simulate(directory, tag, vectors, columns, envelopes, early_stop):
+def simulate(directory, tag, vectors, columns, envelopes, early_stop, devices):
     """One run from zero: pauses once a window, stops, writes the wave and parameter files."""
+    resistor, capacitor = devices
     simulator = Simulator(directory, tag)
     try:
         # a short run gives R*C of the instances, which sets the window
         values = simulator.send(
             f"tran 1n 20n 0 {MAX_STEP} uic",
-            "let rdc = @n.xtop.xbridge.xr.nr1[r_dc]",
-            "let cap = @c.xtop.xbridge.xc.c1[capacitance]",
+            f"let rdc = @n.xtop.xbridge.{resistor}.nr1[r_dc]",
+            f"let cap = @c.xtop.xbridge.{capacitor}.c1[capacitance]",
             "echo @@rdc $&rdc", "echo @@cap $&cap", "echo @@vdd $&avdd_value", "echo @@dvdd $&dvdd",
             "destroy all", "reset")
         params = {key: simulator.number(values, key) for key in ("rdc", "cap", "vdd", "dvdd")}
@@ -169,8 +218,11 @@ def simulate(directory, tag, vectors, columns, envelopes, early_stop):
         pause = fm.WINDOW * rc
         limit = T_ENABLE + START_ALLOWANCE + envelopes * CF_OVER_C * rc
         target = T_ENABLE + pause
+        if envelopes == 0:
+            limit = T_ENABLE + START_ALLOWANCE + pause + COST_SLICE
         command = f"tran 2n {limit:.6g} 0 {MAX_STEP} uic"
         stop = None
+        after_hold = None
         while True:
             values = simulator.send(f"stop when time > {target:.6g}", command,
                                     "let tnow = time[length(time)-1]", "echo @@now $&tnow")
@@ -188,6 +240,9 @@ def simulate(directory, tag, vectors, columns, envelopes, early_stop):
             simulator.log.write(f"@@check {now:.6g} {check}\n")
             if check.hold_end is not None and stop is None:
                 stop = min(limit, check.hold_end + envelopes * CF_OVER_C * rc)
+                after_hold = (now, simulator.cpu_seconds())
+                if envelopes == 0:
+                    stop = min(limit, now + COST_SLICE)
             if early_stop and check.locked:
                 break
             if stop is None:
@@ -200,11 +255,15 @@ def simulate(directory, tag, vectors, columns, envelopes, early_stop):
         simulator.send("let vlpf_error = v(xtop.vlpf) - v(xtop.vstart)",
                        "let bridge_error = v(xtop.va) - v(xtop.vb)",
                        f"wrdata fll_wave_{tag}.txt " + " ".join(vectors), "rusage all")
+        cpu_end = simulator.cpu_seconds()
         with open(os.path.join(directory, f"fll_columns_{tag}.txt"), "w") as handle:
             handle.write("\n".join(columns) + "\n")
         with open(os.path.join(directory, f"fll_params_{tag}.txt"), "w") as handle:
             handle.write(f"vdd = {params['vdd']}\ndvdd = {params['dvdd']}\nr_dc = {params['rdc']}\n"
                          f"cap = {params['cap']}\nt_enable = {T_ENABLE}\nt_stop = {now}\n")
+            if after_hold is not None:
+                handle.write(f"time_after_hold = {after_hold[0]}\ncpu_after_hold = {after_hold[1]}\n"
+                             f"cpu_end = {cpu_end}\n")
     finally:
         simulator.close()
 
@@ -252,6 +311,7 @@ def mode_figures(mode, runs):
     """The first run's figures, with the step between the two runs where the mode has two."""
     params_a, figures = runs["a"]
     figures = dict(figures)
+    figures["cost_s_per_us"] = fm.simulation_cost(params_a)
     if mode in ("rstep", "supply"):
         params_b, figures_b = runs["b"]
         figures.update(fm.step_figures(params_a, figures, params_b, figures_b, mode))
@@ -270,12 +330,14 @@ def main(argv=None):
         if not args.measure_only:
             header = os.environ["SIGNOFF_HEADER"]
             netlist = os.environ["SIGNOFF_NETLIST"]
+            with open(netlist) as handle:
+                devices = bridge_devices(handle.read())
             runs = []
             for tag, rscale, offset in settings["runs"]:
                 text, vectors, columns = lock_deck(header, netlist, tag, rscale, offset)
                 with open(os.path.join(directory, f"lock_{tag}.sp"), "w") as handle:
                     handle.write(text)
-                runs.append((tag, vectors, columns, settings["envelopes"], settings["early_stop"]))
+                runs.append((tag, vectors, columns, settings["envelopes"], settings["early_stop"], devices))
             run_all(directory, runs)
         runs = {tag: read_run(directory, tag) for tag, _, _ in settings["runs"]}
         figures = mode_figures(args.mode, runs)

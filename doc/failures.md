@@ -13,6 +13,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **VSTART off in the loop.** The vco bench put the ring at VSTART within 0.14% of f0 at tt, but in a lock at tt the ring ran 8.7% fast when HOLD fell. The vco and level_down benches did not load the ring as the loop does (see vco below); with the loop's loads and a refitted VSTART the ring runs within 1% of the locked period when HOLD falls. The 15 mV of VLPF − VSTART printed at the HOLD edge is VSTART kicked down by the follower's input pair switching off, not VLPF moving; VLPF is within 1.3 mV of VSTART just before.
 - **Loop too slow for CI.** At a 1 ns step the loop costs about 20 s of one core a simulated microsecond with the machine shared by eight runs (12 us at tt: 15 300 time points, 62 700 Newton iterations). Device load is 87% of the time, about 3.5 ms an iteration for 333 PSP devices, so the cost tracks the device count. A 0.5 ns step costs about 1.6 times as much. A lock at tt needs about 240 us, so the lock bench is cut by its time limit in CI and the loop rows stay pending.
 
+- **Loop cost stays above the 6 s target.** The plan's target is 6 s of one core a simulated microsecond. A 20 us slice after HOLD at tt (`make cost`, build/manual/costA, commit e6bf5ca, eight runs sharing the machine) cost 15.9 s a microsecond, about 4.1 Newton iterations a time point and 2.7 ms an iteration, 85% of it in device load. Three attempts are recorded:
+  - Tolerances, 25 us from enable at tt (build/manual/cost): abstol = 1e-11 and vntol = 1e-5 changed the iteration count by less than 2%, reltol = 2e-3 cut it by 9%, chgtol = 1e-13 by 12% with 95% fewer rejected points. reltol is not eased for a 9% gain, and chgtol = 1e-13 has already stopped one lock on a NaN, so both stay at their defaults.
+  - Fewer devices: the vco's 22 dummy-load MOS replaced by cap_cmim of the same charge (3.4 fF each, build/manual/costB) cut the slice to 15.3 s, 4%, and moved the ring at VSTART by 0.3%, so the dummies stay as MOS to keep the tap loads matched over the swing.
+  - The drawn core: Magic writes every finger as a device (41 MOS for the bridge against 15), so the loop benches take the extracted netlists with identical parallel fingers merged (tools/merge_parallel.py), 20 and 41 MOS.
+  The cost tracks the PSP device count times the iterations, and no change that keeps the circuit gets near half of it. The R step, which needs six envelopes after HOLD in two runs, therefore stays outside CI.
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
 
 ## bridge
@@ -73,6 +78,26 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Timer never started full in the ramp case.** The cap_cmim model keeps its charge on an inner node behind 55 mOhm, so an `.ic` on the terminal alone did nothing and the ramp case began with the timer empty. The bench now sets the inner nodes too.
 - **hold_ramp read 0 at tt.** READY and HOLD both follow AVDD2 during the ramp, and the bench compared HOLD against a fixed 1.65 V while AVDD2 was 1.65 V. Both are now compared against AVDD2. HOLD is now also forced by a device on the latch node while READY is low, so it is asserted from any power-up state.
 - **A faster tap stage stops the transient.** A stronger y inverter, or one fed from the starve nodes, stopped the clock_gen bench with a NaN 5 to 6 us in, so the y inverter stays weak, and its crowbar current sets a floor for the tap stages.
-- **Still open: clock_gen current.** 2.25 uA at tt against 1.5 uA with the loop's PH loads. About 1.2 uA is the switching of the node capacitors (about 5 fF a net), and the rest is crowbar in the tap stages and on the slow storage edges of the divider. Lower or higher tap starve currents, other y inverter lengths and shorter divider devices did not get below it.
+- **Still open: clock_gen current.** 2.05 uA at tt against 1.5 uA with the loop's PH loads, after three recorded attempts (out_of_reach of the row in signoff/tsense.toml). Split by supply pin at tt: the two tap stages 0.99 uA, the SC phase drivers 0.46 uA, the divider 0.49 uA, the CK pair 0.05 uA and the bias pair 0.04 uA; the external PH and CK loads alone take about 0.22 uA. In each tap stage the y inverter draws 3 to 4.4 uA of crowbar for about 35 ns an edge, because the starve node has been pushed about 1.9 V off its rail while the ring node crosses mid-band and the x node cannot move until it comes back. Halving or doubling the starve current, or putting the input device at the rail, made it worse, and a stronger y inverter stops the transient on a NaN. Minimum PH inverters and L = 0.6u divider inverters took it from 2.25 to 2.05 uA. A tap stage of another kind is needed.
+- **Long PH inverters.** The L = 2u and 4u PH1 and PH2B inverters put about 8 fF of gate on PH1B and PH2 and slowed the divider clocks. Minimum inverters saved 95 nA.
+- **Divider keepers at L = 2u.** Shorter keepers block the write through the transmission gate, and the first divider stage stops toggling, so they stay at L = 4u.
+- **Sub-subcircuits in the benches.** signoff does not pull in a subcircuit such as clock_gen_tap that only the bench instantiates ("unknown subckt"); the vco and level_down benches include cells/clock_gen.sp, which signoff inlines.
 - **First cut, transient stalls.** The cell stops with "timestep too small" 5.3 us into its bench at ff_hot, and inside the whole loop 0.5 to 0.75 us after enable at every corner. Slower gates, a 1 ns maximum step or chgtol=1e-16 get through, at a large CPU cost. The counter stages bring the failure back even when held in reset, and the named node (en, or an EN inverter output elsewhere) is not the cause.
 - **Delay element.** A long-channel PMOS used as the delay pulled its node 0.8 V below AVSS by charge injection, with a 2.5x spread over corners, and a minimum NAND on that slow ramp drew 3.7 uA of crowbar current.
+
+## Drawn core
+
+- **Latch-up rule LU.b.** N+ diffusion sat more than 20 um from a substrate tie in the wide Cf and CB fingers. Ties now run along the source buses and at both ends of every Cf and CB finger, which limits the fingers to 26 and 29 um.
+- **TopVia1 enclosure (TV1.d).** The TopMetal1 strap of C enclosed its TopVia1 by less than 0.42 um; the strap is longer.
+- **Precharge resistor contacts too close.** A precharge rppd bent once (b = 1) put its two contacts 0.68 um apart, too close for two connections; it is drawn with b = 2.
+- **`klayout -zz -r` exits 0 on an error.** It catches SystemExit, so a failed build left no GDS and no error. layout/core.py reports the error and leaves through os._exit(1).
+- **Bench lost its Cf subcircuit.** The extracted bridge has no bridge_cf and renumbers its devices, so bridge_ceff takes R and C from kit copies of the same size and measures Cf on a copy of XCF.
+- **CT routed through the channel.** The first floor plan ran CT through the routing channel, 11.5 fF and C_eff 2.32% over C. A local CT line brings it to 7.2 fF and 1.49%.
+- **Still open: switched parasitic over budget.** On the extracted bridge C_eff is 1.49 / 1.37 / 1.61% over C at tt / ss_cold / ff_hot against the 1% row and the 4 fF budget. Magic gives the bare cap_cmim's top plate 3.6 fF (2.4 fF to substrate and 1.2 fF of plate fringe), the TopVia1 landing 0.7 fF, the four gate terminals about 0.5 fF each and the CT line 0.8 fF. Even with no wiring the error would be about 0.9%, and over 1% at ff_hot.
+- **Finger count in the loop.** Magic writes each finger as its own device (bridge 41 MOS against 15, gm_cell 53 against 39), and every device is one more PSP evaluation a Newton iteration. The loop benches take the extracted netlist with identical parallel devices merged into one with m (tools/merge_parallel.py), 20 and 41 MOS.
+
+## Crossings
+
+- **VSTART off at the crossings.** The ring at VSTART is 11 to 33% off 1/(R·C) at the crossings (doc/crossings.md), against 1% at the CI corners. The replica's VGS and PTAT drop on rppd follow the VCTRL at f0 only along the CI corners, where temperature, supply and the passives move together; at a crossing the needed VCTRL moves by 70 to 90 mV and VSTART by 7 to 37 mV. Not mended.
+- **level_down stops at ff_cold_low.** The level_down bench stops 1.5 us after EN with a rejected Newton iterate while a ring edge, a tap stage and a level_down channel switch together. It runs through at 0.5 ns, with 32.5% phase spacing. Not mended.
+- **HOLD timer spread.** The trip point (AVDD − 2·|VSG|) and the rppd PTAT current cancel only along the CI corners; over the crossings HOLD spans 21.3 to 53.9 us. Not mended.
