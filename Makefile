@@ -15,25 +15,25 @@ check:
 # MAIN JOB
 # the whole loop from enable at tt: period, R*C, error and power, without the
 # time limit that the lock bench has in CI
-lock-tt:
+lock-tt: extracted
 	signoff sim benches/loop.toml lock --corner tt
 
 # CPU of one core a simulated microsecond, over 20 us of the loop after HOLD
-cost:
+cost: extracted
 	signoff sim benches/loop.toml cost --corner $(CORNER)
 
 # LONG LOOP RUNS
 # two locks side by side, R and R + 1%, each six envelopes after HOLD
 rstep:
-	signoff sim benches/loop.toml rstep --corner $(CORNER)
+	signoff sim benches/loop.toml rstep --corner $(CORNER) --schematic
 
 # one lock a sample, four samples of device mismatch at tt
-mismatch:
+mismatch: extracted
 	signoff sim benches/loop.toml mismatch -j 4
 
 # two locks at AVDD 0.15 V each side of the corner supply
 supply:
-	signoff sim benches/loop.toml supply --corner $(CORNER)
+	signoff sim benches/loop.toml supply --corner $(CORNER) --schematic
 
 # DRAWN CORE
 # bridge and gm_cell into build/gds, from the kit's PCells
