@@ -324,6 +324,13 @@ def test_bridge_devices_are_found_by_model():
     assert lb.bridge_devices(netlist) == ("x38", "x16")
 
 
+def test_bridge_schematic_with_an_expression_is_read():
+    netlist = (".subckt bridge AVDD AVSS VA rscale=1\n"
+               "XR TOPR VA AVSS rhigh w=2u l={68.415u*rscale + (rscale - 1)*2.184u} b=19\n"
+               "XC CT AVSS cap_cmim w=18.26u l=18.26u\n.ends\n")
+    assert lb.bridge_devices(netlist) == ("xr", "xc")
+
+
 def test_bridge_with_two_transducers_fails():
     netlist = ".subckt bridge A B\nXR A B B rhigh l=1u\nXR2 A B B rhigh l=1u\nXC A B cap_cmim\n.ends\n"
     with pytest.raises(fm.MeasureError):

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -120,7 +121,8 @@ def bridge_devices(netlist_text):
     found = {"rhigh": [], "cap_cmim": []}
     inside = False
     for line in netlist_text.splitlines():
-        tokens = line.split()
+        # an expression in braces may hold spaces
+        tokens = re.sub(r"\{[^}]*\}", "0", line).split()
         if not tokens:
             continue
         keyword = tokens[0].lower()
