@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9) and in the review of the revised plan (G1 to G5). Where a row names CI, it is the clean-clone run of commit 3609b77 recorded in the README. Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F rows come from runs of the first cut, and G rows from arithmetic on the revised plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the runs recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9) and in the review of the revised plan (G1 to G5). Where a row names CI, it is the clean-clone run of commit da80d05 recorded in the README. Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F rows come from runs of the first cut, and G rows from arithmetic on the revised plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the runs recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -81,21 +81,21 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - ff at 110 C with AVDD at 3.0 V is never run, though the gm output ceiling is lowest there.
      - moderate
      - The VCO must reach f0 with VCTRL inside 0.6 to 1.4 V at every corner (row vco_f0_control), and the gm cell keeps its gain over that range.
-     - gm_ac at ff_hot with AVDD at 3.0 V (`make crossing-ff-low`): 84.6 dB at OUT = 0.6 V and 89.9 dB at 1.4 V. vco at the same crossing reached f0 at VCTRL = 0.81 V.
+     - gm_ac and vco at ff, 110 C, AVDD 3.0 V (crossing ff_hot_low of `make crossings`, doc/crossings.md): 86.8 dB DC gain, 78.9 dB at OUT = 0.6 V and 87.3 dB at 1.4 V; the vco reached f0 at VCTRL = 0.70 V.
    * - F1
      - The whole loop stops with "timestep too small" about 1 us after enable at tt, so no loop row is measured.
      - serious
      - Every loop run uses gear and a 1 ns maximum step from an AVDD ramp and EN, every net carries a wire load, and the clock_gen latches regenerate slowly. Locks at all three corners now run through; one run with chgtol = 1e-13 still stopped on a NaN 113 us in (doc/failures.md), so the bench keeps the default tolerances.
-     - lock bench at every corner in CI (README).
+     - lock bench at every corner in CI on the schematic core, and four mismatch samples at tt by `make mismatch` (README).
    * - F2
      - The loop costs 14 to 15 s of one core a simulated microsecond, seven times the plan.
      - serious
-     - clock_gen went from 168 to 97 MOS and level_down from 54 to 45, and parallel units are single instances with m. The lock bench stops at lock, the start is short (HOLD near 20 us, VA, VB and VLPF precharged) and the R step, mismatch and supply runs are make targets. Measured now: 12 s a microsecond at tt, 10 at ss_cold and 15 at ff_hot (305 hv and 18 lv MOS, 85% of the time in device load), so the 6 s target is not met, but the lock fits CI.
+     - clock_gen went from 168 to 97 MOS and level_down from 54 to 45, parallel units are single instances with m, and the drawn core's fingers are merged back into single instances for the loop. The lock bench stops at lock, VA, VB and VLPF are precharged during HOLD, and the R step and supply runs are make targets. A 20 us slice after HOLD at tt costs 15.9 s a microsecond with eight runs sharing the machine (4.1 Newton iterations a time point, 85% of the time in device load). Three attempts to cut it are recorded in doc/failures.md (tolerances, vco dummies as cap_cmim, merged fingers); the 6 s target is not met. The lock fits CI; the mismatch samples slowed every loop run to 20 to 25 s a microsecond beside it, and they and the R step run outside CI.
      - README bench costs and CI time.
    * - F3
      - clock_gen draws 2.19 uA against 1.5 uA, stops at ff_hot, and its start counter toggles for ever.
      - serious
-     - clock_gen is rebuilt from two tap stages on P0 and P2, a HOLD timer on a bias current and a divide-by-8 of three toggle stages; only the divider toggles after start. Every net carries a 4 fF node capacitor so that no latch regenerates within one time step. Its current is 2.25 uA at tt, still over budget (signoff/pending).
+     - clock_gen is rebuilt from two tap stages on P0 and P2, a HOLD timer on a bias current and a divide-by-8 of three toggle stages; only the divider toggles after start. Every net carries a 4 fF node capacitor so that no latch regenerates within one time step. Its current is 2.05 uA at tt after three recorded attempts, over budget and marked out of reach (signoff/pending). The tap stage is one subcircuit, used by clock_gen and by the vco and level_down benches.
      - clock_gen bench at every corner in CI (rows hold_time, hold_restart, hold_ramp, nonoverlap, clock_gen_current).
    * - F4
      - level_down draws 8.4 uA of static DVDD current and spaces the phases 46 to 54% off T/18.
@@ -110,8 +110,8 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - F6
      - The period moved by 0.1% between a 1 ns and a 0.5 ns maximum step.
      - moderate
-     - Every loop run keeps the 1 ns step; one lock at tt with 0.5 ns records the integration error. A 16 us slice from enable at 0.5 ns cost 1.35 times the 1 ns step.
-     - not run yet (signoff/pending, loop_step_integration).
+     - Every loop run keeps the 1 ns step; one lock at tt with 0.5 ns records the integration error. Against the 1 ns run with the same stop (the first lock of `make rstep` at tt, e6bf5ca) the period moved by 0.0005% (504.927 against 504.92 ns) at 1.56 times the CPU.
+     - 0.5 ns lock at tt outside CI (README, build/manual/rec05).
    * - F7
      - An EN-switched 0.3/40 um starve device drives a 1 fF node to 12.6 V at EN rise.
      - moderate
@@ -121,12 +121,12 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The error of VSTART against 1/(R·C) sets every loop run's length and was never measured.
      - moderate
      - The vco and level_down benches load the ring as the loop does, and the VSTART replica was refitted on them so the ring starts near the locked period R·C_eff. The lock bench prints the frequency error when HOLD falls.
-     - vco bench row vstart_accuracy (within 5%) at every corner; lock bench figure hold_freq_error_pct at every corner (README).
+     - vco bench row vstart_accuracy (within 5%) at every corner; lock bench figure hold_freq_error_pct at every corner (README). At the crossings VSTART is 11 to 33% off (doc/crossings.md, signoff/pending).
    * - F9
      - 0.6 nF of hv PMOS alone is about 0.14 mm², most of the IP.
      - moderate
-     - CLPF is 450 pF of MOS with 150 pF of cap_cmim tiles on the same footprint, about 0.11 mm² by estimate.
-     - loop_cap bench (CLPF from the slew, 599 to 601 pF); the area from a drawing is not built yet.
+     - CLPF is 450 pF of MOS with 150 pF of cap_cmim tiles on the same footprint, 0.10 mm² by its device sizes. The drawn core (bridge and gm_cell) is 0.088 mm².
+     - loop_cap bench (CLPF from the slew, 599 to 601 pF); core area from the drawing (goal core_area_um2 in signoff/core.toml, README); CLPF is not drawn.
    * - G1
      - Adjacent ring taps have opposite polarity, so a trip offset shifts the two gaps against each other and can leave 3 ns or invert the order at ff_hot.
      - serious
@@ -135,7 +135,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - G2
      - A 20 uA follower cannot precharge 0.6 nF within HOLD at ss_cold.
      - serious
-     - The follower gives 97 uA at ss_cold, and its wide input pair ends the precharge in 11.3 us at worst. The HOLD timer was later cut to about 25 us after READY to shorten every loop run, with the precharge row tightened to 15 us.
+     - The follower gives 97 uA at ss_cold, and its wide input pair ends the precharge in 11.3 us at worst. HOLD lasts 30 to 50 us after READY at every CI corner (38.0 / 36.4 / 33.2 us), and the precharge row is 15 us.
      - loop_cap rows follower_current and precharge at every corner.
    * - G3
      - The settling envelope is R·Cf, not 1.15/ωc, so stop times from the old rule leave 0.064% in the R step at ss_cold.
@@ -145,7 +145,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - G4
      - The CPU plan did not close: about 258 core-minutes of loop transients against a 60-minute CI.
      - serious
-     - The lock in CI stops at lock, and each loop bench has a time limit that keeps CI within an hour; the R step, mismatch and the supply run are make targets until the cost comes down.
+     - The lock in CI stops at lock and has a time limit that keeps CI within an hour; the mismatch samples, the R step and the supply run are make targets, because the cost stays near 15 s a microsecond.
      - README bench costs and CI time.
    * - G5
      - The lock bench always starts the timer from 0 V, so a timer that powers up expired is never exercised.

@@ -18,6 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   - Fewer devices: the vco's 22 dummy-load MOS replaced by cap_cmim of the same charge (3.4 fF each, build/manual/costB) cut the slice to 15.3 s, 4%, and moved the ring at VSTART by 0.3%, so the dummies stay as MOS to keep the tap loads matched over the swing.
   - The drawn core: Magic writes every finger as a device (41 MOS for the bridge against 15), so the loop benches take the extracted netlists with identical parallel fingers merged (tools/merge_parallel.py), 20 and 41 MOS.
   The cost tracks the PSP device count times the iterations, and no change that keeps the circuit gets near half of it. The R step, which needs six envelopes after HOLD in two runs, therefore stays outside CI.
+- **Mismatch samples slow every loop run in CI.** With the four mismatch samples in CI beside the three locks (commit f3b1ef9), seven whole-loop runs shared the eight cores with the block benches, and each ran at 20 to 25 s of one core a simulated microsecond against 12 to 18 s with three. A lock of the extracted core at ss_cold before CI (build/manual/ext_ss) was still drifting 0.15% a window 125 us after enable, and earlier samples with VSTART 10 to 14% off took up to 198 us to lock, so at that rate both would have passed the benches' 55-minute limit; the CI run was stopped after 20 minutes. The samples run as `make mismatch` outside CI.
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
 
 ## bridge
