@@ -29,14 +29,14 @@ Every block is a transistor circuit, simulated at tt, ss_cold and ff_hot. In CI 
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of commit da80d05, with an empty HOME and a read-only shared/ beside it. signoff/core.toml ended SIGNOFF OPEN in it. When this README was written, the block benches of signoff/tsense.toml had finished and the locks at ss_cold and ff_hot had locked, while the lock at tt was still settling (147 us into its run, drifting 0.017% a window), so its lock figures and the run's verdict are not recorded here. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs). Level says which netlist the bench simulated: the drawn cells extracted, or schematic with estimated wire loads (the bridge and gm_cell schematics carry none, since the drawn cells have their wiring from extraction).
+The figures come from `.ci/run` in a clean clone of commit da80d05, with an empty HOME and a read-only shared/ beside it. That run ended SIGNOFF OPEN for both configurations after 56.1 minutes on 8 cores. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs). Level says which netlist the bench simulated: the drawn cells extracted, or schematic with estimated wire loads (the bridge and gm_cell schematics carry none, since the drawn cells have their wiring from extraction).
 
 | Row | Limit | Level | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical: the whole circuit locks from enable | locked | schematic | running | | | met |
-| function_corners: locks and balances the bridge | locked | schematic | running | 1 | 1 | met at ss_cold and ff_hot in this run; met at every corner in the CI run of 3609b77 |
-| analog_power: AVDD power while locked | at most 26 uW | schematic | running | | | met |
-| period_accuracy: locked period against R·C, before trim | −2 to 2 % | schematic | running | −0.113 | −0.070 | met on the schematic; the extracted core gave −0.10% at tt outside CI (core_in_loop pending) |
+| function_typical: the whole circuit locks from enable | locked | schematic | 1 | | | met |
+| function_corners: locks and balances the bridge | locked | schematic | 1 | 1 | 1 | met |
+| analog_power: AVDD power while locked | at most 26 uW | schematic | 19.87 | | | met |
+| period_accuracy: locked period against R·C, before trim | −2 to 2 % | schematic | −0.037 | −0.113 | −0.070 | met on the schematic; the extracted core gave −0.10% at tt outside CI (core_in_loop pending) |
 | r_step: period step for a 1% R step | 0.97 to 1.03 % | schematic | 0.9996 | 0.9987 | 0.9842 | pending: met by `make rstep` on e6bf5ca, not in CI |
 | period_mismatch: locked period with mismatch, 4 samples | −2 to 2 % | schematic | +0.22 to +0.37 | | | pending: met by `make mismatch` on e9dcc61, not in CI |
 | gm_dc_gain: gm cell DC gain, choppers held | at least 70 dB | extracted (core.toml) | 91.9 | 92.4 | 87.4 | met |
@@ -61,7 +61,7 @@ The figures come from `.ci/run` in a clean clone of commit da80d05, with an empt
 | clock_gen_current: hv logic current at f0 | at most 1.5 uA, tt | schematic | 2.05 | | | pending, out of reach after three recorded attempts (own row) |
 | model and counter rows | specification | | | | | pending, not built yet |
 
-The lock at ss_cold in that run: period 768.45 ns against R·C of 769.33 ns (−0.113%), lock time from EN 98 us, stopped at 174 us, AVDD power 11.6 uW, HOLD fell 30.6 us after EN with the ring −0.39% off R·C, 16.3 s of one core a simulated microsecond after HOLD (2904 s of CPU in all). The lock at ff_hot: period 279.80 ns against R·C of 280.00 ns (−0.070%), lock time from EN 49 us, stopped at 83 us, VA − VB −0.77 mV, AVDD power 39.3 uW, DVDD power 4.10 uW, HOLD fell 28.6 us after EN with the ring +0.35% off R·C, and the bench cost 23.6 s of one core a simulated microsecond after HOLD (2005 s of CPU in all). In the CI run of 3609b77 (schematic with wire loads, HOLD near 20 us) all three corners locked, with period errors of +0.374 / +0.261 / +0.392% and 20.5 uW at tt.
+The lock at tt in that run: period error −0.037%, lock time from EN 96 us, stopped at 163 us, AVDD power 19.9 uW, HOLD fell 32.6 us after EN, 18.3 s of one core a simulated microsecond after HOLD (3071 s of CPU in all). The lock at ss_cold: period 768.45 ns against R·C of 769.33 ns (−0.113%), lock time from EN 98 us, stopped at 174 us, AVDD power 11.6 uW, HOLD fell 30.6 us after EN with the ring −0.39% off R·C, 16.3 s of one core a simulated microsecond after HOLD (2904 s of CPU in all). The lock at ff_hot: period 279.80 ns against R·C of 280.00 ns (−0.070%), lock time from EN 49 us, stopped at 83 us, VA − VB −0.77 mV, AVDD power 39.3 uW, DVDD power 4.10 uW, HOLD fell 28.6 us after EN with the ring +0.35% off R·C, and the bench cost 23.6 s of one core a simulated microsecond after HOLD (2005 s of CPU in all). In the CI run of 3609b77 (schematic with wire loads, HOLD near 20 us) all three corners locked, with period errors of +0.374 / +0.261 / +0.392% and 20.5 uW at tt.
 
 The loop figures from the block benches, for the settling envelope R·Cf: Cf is 34.8 / 33.6 / 35.9 pF and R·C 503 / 769 / 280 ns, so R·Cf is 34.8 / 46.8 / 22.2 us at tt / ss_cold / ff_hot.
 
@@ -139,12 +139,12 @@ Wall time of one ngspice run on one core (one thread a run), in the CI run of da
 | vco | 491 s | 474 s | 355 s | ring with the real level_down and the clock_gen tap stages |
 | level_down | 85 s | 77 s | 107 s | |
 | clock_gen | 714 s | 642 s | 602 s | two clock_gen and bias pairs, two 38 us HOLDs in series |
-| lock | running | 48 min | 33 min | one ngspice process, stopped at lock |
+| lock | 51 min | 48 min | 33 min | one ngspice process, stopped at lock |
 | core.toml, all checks | 4.3 minutes | | | gm_ac and bridge_ceff on the drawn cells, DRC, LVS, extraction and the layout fault |
 
 The loop cost tracks the PSP device count times the Newton iterations. The 20 us slice after HOLD at tt (`make cost`, build/manual/costA) cost 15.9 s of one core a simulated microsecond, with about 1100 time points a microsecond and 4.1 Newton iterations a point, against the plan's target of 6 s. doc/failures.md records the three attempts to bring it down (tolerances, fewer vco devices, merged fingers); none gets near half.
 
-CI time: the last complete `.ci/run`, in a clean clone of 3609b77, took 33.2 minutes on 8 cores. The run of da80d05 had taken 48 minutes when this was written, with two locks still running, so it will take about an hour. The R step and the four mismatch samples would take CI past the hour, so they are make targets.
+CI time: `.ci/run` in a clean clone of da80d05 took 56.1 minutes on 8 cores (210 minutes of CPU), set by the tt lock, within the planned hour but not the specification's 30-minute aim. The R step and the four mismatch samples would take CI past the hour, so they are make targets.
 
 ## Files
 
