@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 CORNER ?= tt
 
-.PHONY: all check layout extracted picture lock-tt cost rstep mismatch supply test unit signoff clean crossings
+.PHONY: all check layout extracted picture lock-tt cost mismatch supply test unit signoff clean crossings
 
 all: check
 
@@ -13,8 +13,8 @@ check:
 	for config in $(SIGNOFF_CONFIGS) benches/loop.toml benches/crossings.toml; do signoff validate $$config || exit 1; done
 
 # MAIN JOB
-# the whole loop from enable at tt: period, R*C, error and power, without the
-# time limit that the lock bench has in CI
+# the whole loop from enable at tt, R and R + 1% side by side: period, R*C,
+# error, power and the period step, without the time limit of CI
 lock-tt: extracted
 	signoff sim benches/loop.toml lock --corner tt
 
@@ -23,17 +23,13 @@ cost: extracted
 	signoff sim benches/loop.toml cost --corner $(CORNER)
 
 # LONG LOOP RUNS
-# two locks side by side, R and R + 1%, each six envelopes after HOLD
-rstep:
-	signoff sim benches/loop.toml rstep --corner $(CORNER) --schematic
-
 # one lock a sample, four samples of device mismatch at tt
 mismatch: extracted
 	signoff sim benches/loop.toml mismatch -j 4
 
 # two locks at AVDD 0.15 V each side of the corner supply
-supply:
-	signoff sim benches/loop.toml supply --corner $(CORNER) --schematic
+supply: extracted
+	signoff sim benches/loop.toml supply --corner $(CORNER)
 
 # DRAWN CORE
 # bridge and gm_cell into build/gds, from the kit's PCells
@@ -47,7 +43,7 @@ picture: layout
 # Magic's netlists of the drawn cells, with identical parallel fingers merged
 # for the loop benches (tools/merge_parallel.py)
 extracted: layout
-	signoff extract signoff/core.toml bridge gm_cell
+	signoff extract signoff/core.toml bridge gm_cell cmim_probe
 	mkdir -p build/merged
 	for cell in bridge gm_cell; do $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 

@@ -3,16 +3,15 @@ clock_gen testbench
 * ring period of the corner, picked from the supply (3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot)
 .param tper = {vdd < 3.15 ? 769n : (vdd > 3.45 ? 278n : 500n)}
 .param ten = 1u
-* The taps start 30 us after EN, at least 3 us before HOLD falls, and stop
-* after ntap periods, once the phase and chopper figures are taken. Nothing
-* is measured on the taps before HOLD falls, and the quiet start saves run
-* time.
-.param ttap = {ten + 30u}
-.param ntap = {vdd < 3.15 ? 38 : (vdd > 3.45 ? 50 : 49)}
-* EN2 drops about 2 us after HOLD2 has fallen, and the run ends about 2 us
-* after HOLD2 falls again
-.param tdrop = {vdd > 3.45 ? 39.5u : 45.5u}
-.param tstop = {vdd < 3.15 ? 85u : (vdd > 3.45 ? 75.5u : 86.5u)}
+* The taps start 12 us after EN, before the shortest HOLD can fall, and run
+* for 36 us, which covers the phase and chopper figures after a HOLD of up to
+* 35 us. Nothing is measured on the taps before HOLD falls.
+.param ttap = {ten + 12u}
+.param ntap = {vdd < 3.15 ? 47 : (vdd > 3.45 ? 130 : 72)}
+* EN2 drops 1 us after a ramp HOLD of 35 us would have fallen, and the run
+* ends after a restarted HOLD of 35 us
+.param tdrop = 46u
+.param tstop = 83u
 
 .options num_threads=1 method=gear klu
 

@@ -36,15 +36,16 @@ RHOLDB holdb avdd 1k
 
 * LOAD
 * loop_cap with HOLD low (follower off), and the VCO input gate with its route
-XLPF avdd 0 en out vstart vbn hold holdb loop_cap
-CVCO out 0 30f
+VLOAD out load 0
+XLPF avdd 0 en load vstart vbn hold holdb loop_cap
+CVCO load 0 30f
 
 .control
 * OPERATING POINTS
 * Index k = 2*j + state, with OUT at 1.1, 0.6 and 1.4 V (j) and CK high, then CKB high.
-* The gain is read at 1 uHz, far below the output pole (near 0.04 Hz), and gm at
-* 100 Hz, where CLPF alone sets the load.
-let cload = 0.6e-9 + 30e-15
+* The gain is read at 1 uHz, far below the output pole, and gm at 100 Hz from
+* the current into the load, where the loop filter's admittance is far above
+* the cell's own output conductance.
 let gain = vector(6)
 let gm = vector(6)
 let offset = vector(6)
@@ -62,7 +63,7 @@ foreach vout 1.1 0.6 1.4
     ac dec 1 1e-6 1e3
     let h = v(out)/(v(inp) - v(inn))
     let gain[k] = db(h[0])
-    let gm[k] = mag(h[8])*2*pi*100*cload*1e6
+    let gm[k] = mag(i(vload)[8]/(v(inp)[8] - v(inn)[8]))*1e6
     let k = k + 1
   end
 end

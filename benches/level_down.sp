@@ -9,10 +9,10 @@ VDV dvdd 0 {dvdd}
 VEN en_src 0 pwl(0 0 100n 0 105n {vdd})
 REN en_src en 1k
 CEN en 0 10f
-* VCTRL for f0 with the ring loads of fll_top, 3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot
+* VCTRL for f0 with the ring loads of fll_top, 3.0 V ss_cold, 3.3 V tt, 3.6 V ff_hot.
+* At a crossing of the same supply the ring runs off f0 (doc/crossings.md).
 VC vctrl_src 0 {vdd < 3.15 ? 0.894 : (vdd > 3.45 ? 0.8125 : 0.8515)}
 RC vctrl_src vctrl 10k
-CC vctrl 0 600p  ; CLPF, so the ring kickback moves VCTRL no more than in the loop
 
 * RING AND DUT
 XVCO avdd 0 en vctrl p0 p1 p2 p3 p4 p5 p6 p7 p8 vco
@@ -37,6 +37,12 @@ XBIAS avdd 0 enb vbp vbn vstart ready bias
 .nodeset v(vbp)={vdd-0.8} v(vbn)=0.64 v(xbias.kick)=0
 * ring nodes as EN low holds them
 .nodeset v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(p6)={vdd} v(p7)=0 v(p8)={vdd}
+
+* LOOP FILTER
+* loop_cap on VCTRL with its follower off, as after HOLD
+RHOLD hold 0 10k
+RHOLDB avdd holdb 10k
+XLPF avdd 0 enb vctrl vstart vbn hold holdb loop_cap
 
 * CLOCK_GEN TAP STAGES
 * the two tap stages of clock_gen with a copy of their bias pair, and the

@@ -1,9 +1,9 @@
 * Whole-loop fixture of the lock, mismatch and supply runs. The run deck adds
-* fll_top and sets rscale (transducer length) and avdd_run (AVDD of the run).
+* fll_top and sets avdd_run (AVDD of the run).
 .include $ROOT/benches/counter_load.sp
 
 * DUT
-XTOP avdd 0 dvdd 0 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 fll_top rscale={rscale}
+XTOP avdd 0 dvdd 0 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 fll_top
 
 * SUPPLIES AND ENABLE
 * AVDD and DVDD ramp from zero in 1 us, EN rises at 2 us through 1 kOhm

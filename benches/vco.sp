@@ -15,7 +15,6 @@ CEN en 0 10f  ; EN route to the bias block
 VC vctrl_src 0 dc 1.0
 RC vctrl_src vctrl 10k
 RSTART vstart vctrl 1e12  ; set to 10k and RC to 1e12 for the VSTART run
-CC vctrl 0 600p  ; CLPF, so the ring kickback moves VCTRL no more than in the loop
 
 * BIAS
 * The bias block is enabled from the start and guided to its running point, so
@@ -26,6 +25,13 @@ XBIAS avdd 0 enb vbp vbn vstart ready bias
 .nodeset v(vbp)={vdd-0.8} v(vbn)=0.64 v(xbias.kick)=0
 * ring nodes as EN low holds them
 .nodeset v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(p6)={vdd} v(p7)=0 v(p8)={vdd}
+
+* LOOP FILTER
+* loop_cap on VCTRL with its follower off, as after HOLD, so the ring
+* kickback sees the loop's own filter
+RHOLD hold 0 10k
+RHOLDB avdd holdb 10k
+XLPF avdd 0 enb vctrl vstart vbn hold holdb loop_cap
 
 XDUT avdd_vco 0 en vctrl p0 p1 p2 p3 p4 p5 p6 p7 p8 vco
 

@@ -38,14 +38,21 @@ XMROP READY READYB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XMRON READY READYB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * VSTART REPLICA
-* copy of the VCO input device on a share of the reference current; VGS falls
-* and the PTAT drop on rppd rises with temperature, which follows the VCTRL the
-* VCO needs for f0 over the corners. In the loop the ring at VSTART runs 0.5
-* to 1% fast against the locked period R*C_eff at tt and ff_hot, and near it at
-* ss_cold, where the envelope is longest.
-XMVP VSTART VBP AVDD AVDD sg13_hv_pmos w=0.8u l=4u  ; about 80 nA at tt
-XMVN VSTART VSTART VR AVSS sg13_hv_nmos w=1u l=4u  ; same as the VCO input device
-XRV VR AVSS AVSS rppd w=0.5u l=4000u  ; PTAT share of VSTART, fitted with XMVP over the corners
+* Four units of the VCO input device (XMVI) on a current that rhigh sets from
+* AVDD, above a drop on rhigh and rppd. The rhigh ratio follows the VCO
+* degeneration over the resistor corners and temperature, the current follows
+* the ring's swing with AVDD, and no mirror of the reference enters. Sizes are
+* fitted to the VCTRL at f0 of the vco bench at the CI corners and crossings.
+* The units are separate instances, since copies made with m share one
+* mismatch draw.
+XMVEN VR1 ENB AVDD AVDD sg13_hv_pmos w=1u l=0.4u  ; off while EN is low
+XRV1 VR1 VSTART AVSS rhigh w=0.5u l=12000u  ; about 39 MOhm, 63 nA at tt
+XMVN1 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN2 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN3 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN4 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XRV2 VS VQ AVSS rppd w=0.5u l=500u  ; rppd share sets the drop at the bcs and wcs corners
+XRV3 VQ AVSS AVSS rhigh w=0.5u l=1100u
 
 * WIRE LOADS
 * about 10 um of route at 0.1 fF/um on each inner net
@@ -56,5 +63,7 @@ CWSU SU AVSS 1f
 CWRDY RDY AVSS 1f
 CWRDYP RDYP AVSS 1f
 CWREADYB READYB AVSS 1f
-CWVR VR AVSS 1f
+CWVR1 VR1 AVSS 1f
+CWVS VS AVSS 1f
+CWVQ VQ AVSS 1f
 .ends

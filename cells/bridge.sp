@@ -1,4 +1,4 @@
-.subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB rscale=1
+.subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB
 
 * ENABLE
 XMENP ENB EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
@@ -12,8 +12,8 @@ XMSWB TOPB ENB AVDD AVDD sg13_hv_pmos w=2u l=0.4u
 * TRANSDUCER
 * rhigh 1 MOhm at tt and 27 C, 2u wide to keep local spread and 1/f noise low
 * Drawn with 19 bends: 20 x 68.415u plus 43.68u of bends make the 1412u. The
-* second term of l scales the bends too, so that rscale scales all of R.
-XR TOPR VA AVSS rhigh w=2u l={68.415u*rscale + (rscale - 1)*2.184u} b=19
+* R step of the lock bench raises R through the device's temperature offset.
+XR TOPR VA AVSS rhigh w=2u l=68.415u b=19
 
 * SHUNT CAPACITOR
 * 34.8 pF in inversion at tt (69 to 72 C over VA 1.2 to 2.1 V), and 60.8 C at
@@ -48,10 +48,13 @@ XCB AVSS VB AVSS AVSS sg13_hv_nmos w=58u l=20u m=2
 * HOLD PRECHARGE
 * VA and VB would start from AVSS and reach balance only after several R*Cf
 * envelopes, so during HOLD both are tied to a stiff AVDD/2. The divider draws
-* 16 uA while HOLD is high and nothing after.
+* 16 uA while HOLD and EN are both high, and nothing otherwise.
 * XMPRE is XMSWB scaled by the resistance ratio of the two dividers (30), so
-* PRE and VB sit at the same fraction of AVDD over the corners
-XMPRE TOPP HOLDB AVDD AVDD sg13_hv_pmos w=60u l=0.4u ng=6
+* PRE and VB sit at the same fraction of AVDD over the corners.
+* clock_gen holds HOLD high while EN is low, so XMPREN opens the divider then.
+* It doubles the switch resistance, which lowers PRE by about 0.04%.
+XMPREN PEN ENB AVDD AVDD sg13_hv_pmos w=60u l=0.4u ng=6
+XMPRE TOPP HOLDB PEN AVDD sg13_hv_pmos w=60u l=0.4u ng=6
 XRPRET TOPP PRE AVSS rppd w=0.5u l=64.18u b=2  ; 100 kOhm, 194u with two bends
 XRPREB PRE AVSS AVSS rppd w=0.5u l=64.18u b=2
 * minimum gates, about 15 kOhm on at mid-rail; VA settles in about 2 us

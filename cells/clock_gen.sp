@@ -142,18 +142,31 @@ Cw_k2 k2 AVSS 1f
 XCn_k2 k2 AVSS cap_cmim w=1.6u l=1.6u
 
 * HOLD TIMER
-* tmr ramps from zero on a bias current once the reset is released. The
-* trip point sits two PMOS source-gate drops below AVDD, which falls at the
-* slow, cold corner where the current is smallest and so keeps the time
-* within 30 to 50 us over the corners.
-XTC tmr vbp AVDD AVDD sg13_hv_pmos w=0.3u l=8u     ; about 20 nA charge current
-XTR tmr rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u  ; reset
-XTCAP tmr AVSS cap_cmim w=16u l=16u                ; sets the hold time, about 38 us at tt
-XCD sh sh AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u     ; first source-gate drop
-XCI cmp tmr sh AVDD sg13_hv_pmos w=0.3u l=0.4u     ; second drop, comparator input
-XCS cmp VBN AVSS AVSS sg13_hv_nmos w=0.3u l=4u     ; about 40 nA sink
-XDN det cmp AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
-XDL det vbp AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; about 40 nA load
+* tmr ramps on one unit of current until it passes vref, where eight units
+* of the same mirror flow through XTRX. The hold time is then C(XTCAP) times
+* R(XTRX) times the unit ratio, so neither the bias current nor AVDD nor a
+* threshold enters it. The reference branch and the comparator draw current
+* only while HOLD is asserted.
+XTC tmr vbp AVDD AVDD sg13_hv_pmos w=0.3u l=8u         ; charge unit
+XTR tmr rst AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u      ; reset
+XTCAP tmr AVSS cap_cmim w=19.8u l=19.8u                ; sets the hold time, about 20 us at tt
+XTREF tref vbp AVDD AVDD sg13_hv_pmos w=2.4u l=8u ng=8 ; eight charge units
+XTRS tref HOLD vref AVSS sg13_hv_nmos w=0.3u l=0.45u   ; drain side, so the switch leaves VSG alone
+XTRX vref AVSS AVSS rppd w=0.5u l=7700u                ; about 4 MOhm
+* Comparator. cmp is high while tmr is below vref, and XKR holds it low once
+* HOLD has fallen and the tail is off, so XDN cannot reopen the latch. XKA is
+* twice XKB, so with both inputs near zero at the release, while vref and the
+* tail current are still rising, cmp goes high and HOLD stays asserted. The
+* trip moves about 40 mV above vref at tt for it.
+XKS kts HOLDB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u     ; tail switch
+XKT kt vbp kts AVDD sg13_hv_pmos w=0.3u l=4u           ; about 40 nA tail
+XKA cmp tmr kt AVDD sg13_hv_pmos w=2u l=2u
+XKB km vref kt AVDD sg13_hv_pmos w=1u l=2u
+XKM km km AVSS AVSS sg13_hv_nmos w=0.3u l=4u
+XKN cmp km AVSS AVSS sg13_hv_nmos w=0.3u l=4u
+XKR cmp HOLDB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+XDN det cmp AVSS AVSS sg13_hv_nmos w=1u l=0.45u        ; wide, cmp only reaches one VSG above tmr
+XDL det vbp AVDD AVDD sg13_hv_pmos w=0.3u l=8u         ; about 20 nA load, weaker than the tail
 * Feedback latches the expired state. XDR clears it from the reset directly,
 * so HOLD is asserted while READY is low whatever state tmr and the latch
 * power up in, and before the bias currents exist.
@@ -165,8 +178,16 @@ XHBP HOLDB HOLD AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XHBN HOLDB HOLD AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 Cw_tmr tmr AVSS 1f
 XCn_tmr tmr AVSS cap_cmim w=1.6u l=1.6u
-Cw_sh sh AVSS 1f
-XCn_sh sh AVSS cap_cmim w=1.6u l=1.6u
+Cw_tref tref AVSS 1f
+XCn_tref tref AVSS cap_cmim w=1.6u l=1.6u
+Cw_vref vref AVSS 1f
+XCn_vref vref AVSS cap_cmim w=1.6u l=1.6u
+Cw_kts kts AVSS 1f
+XCn_kts kts AVSS cap_cmim w=1.6u l=1.6u
+Cw_kt kt AVSS 1f
+XCn_kt kt AVSS cap_cmim w=1.6u l=1.6u
+Cw_km km AVSS 1f
+XCn_km km AVSS cap_cmim w=1.6u l=1.6u
 Cw_cmp cmp AVSS 1f
 XCn_cmp cmp AVSS cap_cmim w=1.6u l=1.6u
 Cw_det det AVSS 1f

@@ -1,10 +1,10 @@
-.subckt fll_top AVDD AVSS DVDD DVSS EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 rscale=1
+.subckt fll_top AVDD AVSS DVDD DVSS EN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8
 
 * BIAS
 XBIAS AVDD AVSS EN VBP VBN VSTART READY bias
 
 * BRIDGE AND LOOP FILTER
-XBRIDGE AVDD AVSS EN HOLD HOLDB PHI1 PHI1B PHI2 PHI2B VA VB bridge rscale={rscale}
+XBRIDGE AVDD AVSS EN HOLD HOLDB PHI1 PHI1B PHI2 PHI2B VA VB bridge
 XGM AVDD AVSS VA VB CK CKB HOLD HOLDB VBP VBN VLPF gm_cell
 XLPF AVDD AVSS EN VLPF VSTART VBN HOLD HOLDB loop_cap
 

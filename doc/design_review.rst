@@ -152,3 +152,63 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - moderate
      - The clock_gen bench has a second bias and clock_gen with EN tied to AVDD, a 10 us AVDD ramp and the timer node (with the inner node of its cap_cmim) starting at AVDD; a reset device forces HOLD while READY is low.
      - clock_gen bench row hold_ramp at tt and ss_cold.
+   * - H1
+     - The drawn gm_cell coupled the chopper clocks unevenly into the pair gates (G1 to CK 4.15 fF, to CKN 1.32 fF; G2 to CKN 4.70 fF, to CK 0.70 fF), and the input chopper rectified the edges into about ±6 nA into VA and VB, which moved the locked period by −1.5 to −2%.
+     - serious
+     - The gm_cell is drawn with its own tracks for G1 and G2 and the AVDD track under them as a shield; the chopper clocks take the bottom tracks and are stretched over the gate nodes' span, so each gate sees a clock and its complement equally. Extracted couplings after the change: G1 to CK, CKN, CKB, CKBN 0.330, 0.243, 0.369, 0.288 fF; G2 0.313, 0.317, 0.369, 0.367 fF; nothing to OI. On the drawn cell before the change gm_inject read −5.95 / +5.95 nA into INP / INN at tt.
+     - Own row chopper_injection in signoff/core.toml (benches/gm_inject.sp, at most 0.5 nA at every corner): @INJ@. Planted fault tests/faults/gm_cell_no_shield.patch (gate tracks and shield left out) reads 1.47 to 4.81 nA and is caught. The lock on the extracted core at every corner in CI: @H1LOCK@.
+   * - H2
+     - On the drawn bridge C_eff is 1.45 to 1.56% over C against the own 1% row. 3.6 fF of CT is the bare cap_cmim top plate as Magic extracts it.
+     - serious
+     - A lone cap_cmim of the bridge's size, extracted by Magic, gives its top plate 2.52 fF to substrate, TopMetal1 edge fringe of 35.8 aF/um although the Metal5 bottom plate lies under the whole plate and 0.91 um beyond it, and 1.19 fF of fringe to the bottom plate, which the kit's cap_cmim model already holds in its perimeter term. Both are read as not physical, so switched_cap stands in signoff/pending with a reason that starts with 'tool:'. The physical part was cut in two recorded layout attempts (7.21 to 7.00 fF on CT, 1.487 to 1.446% at tt; a Metal2 CT line gave 1.467% and was dropped), and what is left (1.97 fF to AVSS, the transmission gate terminals and the line) gives about 0.7%.
+     - switched_cap_physical (signoff/tsense.toml, tools/plate_correction.py, benches/bridge_ceff_physical.py): C_eff of the extracted bridge less the two plate terms of a lone probe extracted in the same build, @PHYS@. switched_cap itself, unmet and pending: @CEFF@.
+   * - H3
+     - With an integrating gm-C the closed loop is underdamped and settles with the R·Cf envelope (35 / 47 / 22 us), so every loop run paid five to six envelopes and the R step and mismatch samples did not fit CI.
+     - serious
+     - loop_cap puts a zero at the bridge pole: CLPF of 17 hv PMOS units (151 / 146 / 156 pF at tt / ss_cold / ff_hot, no cmim), R_z of rhigh 2 um wide (118 / 164 / 73 kOhm) and C2 of 15 pF across both; R_z·CLPF is within 0.6% of R·Cf/2 at every corner (row zero_tracking). The follower drives the capacitor node, and a switch across R_z is closed during HOLD.
+     - loop_cap bench, row zero_tracking (tau ratio 1.0009 / 1.0054 / 0.9967). The lock bench in CI: @H3LOCK@. The period window by window after HOLD at tt is in doc/lock_windows.md; the lock bench prints period_reversals, the turns of that sequence, @REV@. The model's loop_phase_margin is not built yet.
+   * - H4
+     - VSTART spread −13.9 to +10.7% with mismatch and 11 to 33% at the crossings.
+     - moderate
+     - @H4FIX@
+     - vco bench row vstart_accuracy at every corner; the mismatch samples in CI print hold_freq_error_pct, @H4MM@; crossings in doc/crossings.md.
+   * - H5
+     - Three windows of 32 SC periods after lock cost 40% of each lock.
+     - moderate
+     - The lock bench works on windows of 16 SC periods (two chopper periods) with the same drift and balance tests (tools/fll_measure.py, lock_check), and a run of the R step stops once its period has also held within 0.002% for two windows, or 56 us after HOLD.
+     - Unit tests of lock_check with a known exponential decay in both directions (tests/test_fll_measure.py); the lock and mismatch benches in CI.
+   * - H6
+     - CI time depends on the machine by nearly two to one.
+     - moderate
+     - The README records wall minutes, core-minutes (user and system time of .ci/run, printed at its end) and the machine's core count, and the simulated microseconds and cost of each loop bench.
+     - README, CI record.
+   * - H7
+     - period_accuracy was judged on the schematic core.
+     - moderate
+     - signoff/tsense.toml takes the extracted and merged bridge and gm_cell for every bench, so the lock, the R step and the mismatch samples run on the drawn core in CI.
+     - lock and mismatch benches in CI: @H7@.
+   * - J1
+     - About 1000 simulated microseconds of loop runs would not fit CI.
+     - serious
+     - HOLD is about 20 us after READY, the lock and the R step run side by side and stop once settled or 56 us after HOLD, and the mismatch samples stop at lock.
+     - README: the loop benches simulated @SIMUS@ in CI, against 600 us.
+   * - J2
+     - With EN low, HOLD is forced high and the bridge's precharge divider drew 17.9 uA at tt.
+     - serious
+     - A PMOS on the bridge's ENB (XMPREN) sits in series with XMPRE, so the divider is off while EN is low.
+     - Own row disabled_current (benches/disabled.sp, fll_top with EN low, AVDD current from a transient, at most 0.5 uA at every corner): @DIS@. Planted fault tests/faults/loop_cap_bias_gate.patch (the follower bias gate on HOLD) reads 1.1 to 1.4 mA and is caught.
+   * - J3
+     - The period-error budget did not close with the drawn bridge's switched parasitic.
+     - serious
+     - See H2: what is left of CT after the non-physical plate terms gives about 0.7%, and the lock on the extracted core, which carries Magic's whole CT, sits at @J3@.
+     - bridge_ceff on the drawn bridge, mismatch samples on the extracted core in CI.
+   * - J4
+     - A cmim share in CLPF would move against the MOS over the cap corners and leave a τWhB tail.
+     - moderate
+     - CLPF and C2 are hv PMOS capacitors only, on the same oxide as Cf.
+     - loop_cap row zero_tracking at every corner; R step in the lock bench at ss_cold and ff_hot in CI.
+   * - J5
+     - A one-chopper-period window does not bound the tail.
+     - moderate
+     - Windows are 16 SC periods, two chopper periods, for the stop rule and for every period figure.
+     - Unit tests of lock_check with a known decay; lock bench in CI.

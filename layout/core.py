@@ -69,6 +69,9 @@ class Block:
         self.rows = {"above": self.cell, "below": core.layout.create_cell(f"{name}_below")}
         self.terminals = []  # (net, x, y, row), y of the row below in its own cell
         self.local = set()  # nets wired by the caller, not through the channel
+        self.top = []  # nets on the top tracks of the channel, one track each, in order
+        self.bottom = []  # nets on the bottom tracks, one track each, in order
+        self.cover_span = {}  # net: nets whose spans its track must cover
 
     # DRAWING
 
@@ -205,18 +208,31 @@ class Block:
                 if right - left < STUB_SPACE:
                     fail(f"{self.name}: stubs at x = {left:.3f} and {right:.3f} um are too close")
 
-        tracks = []  # right end of each track
-        assigned = {}
+        for net, others in self.cover_span.items():
+            low = min([spans[net][0]] + [spans[other][0] for other in others])
+            high = max([spans[net][1]] + [spans[other][1] for other in others])
+            spans[net] = (low, high)
+
+        # TRACK ASSIGNMENT
+        # The top and bottom nets own their tracks. The rest share tracks left
+        # edge first.
+        assigned = {net: index for index, net in enumerate(self.top)}
+        tracks = []  # right end of each shared track
         for net in sorted(spans, key=lambda name: spans[name][0]):
+            if net in self.top or net in self.bottom:
+                continue
             low, high = spans[net]
             for index, end in enumerate(tracks):
                 if low > end + 1.0:
                     tracks[index] = high
-                    assigned[net] = index
+                    assigned[net] = len(self.top) + index
                     break
             else:
-                assigned[net] = len(tracks)
+                assigned[net] = len(self.top) + len(tracks)
                 tracks.append(high)
+        for index, net in enumerate(self.bottom):
+            assigned[net] = len(self.top) + len(tracks) + index
+        tracks = [None] * (max(assigned.values()) + 1)
 
         # ROW BELOW
         lowest = channel_top - 0.6 - (len(tracks) - 1) * TRACK_PITCH
@@ -259,17 +275,25 @@ def gm_cell(core):
     hv_pmos, hv_nmos = "pmosHV", "nmosHV"
 
     # PMOS ROW
-    # Pair and tail in the middle, ABBA, with the cascode chopper and cascodes
-    # beside them; drain, gate, source
-    pmos = [
+    # drain, gate, source. The input chopper's PMOS halves flank the pair, each
+    # with its gate outside the span of its own gate node.
+    bias = [
         ("XMBP1", 1, 4, 1, ("BP1", "VBP", "AVDD")),
         ("XMBP2", 1, 4, 1, ("TAIL", "VBP", "BP1")),
         ("XMDP", 0.5, 8, 1, ("VCP", "VCP", "TAIL")),
         ("XMT", 5, 4, 5, ("TAIL", "VBP", "AVDD")),  # five units of XMT as five fingers
+    ]
+    inputs = [
+        ("XMC6", 0.5, 0.4, 1, ("G2", "CKBN", "INP")),
+        ("XMC8", 0.5, 0.4, 1, ("G1", "CKBN", "INN")),
         ("XM1A", 20, 1, 2, ("D1", "G1", "TAIL")),  # XM1 and XM2 in halves, ABBA
         ("XM2A", 20, 1, 2, ("D2", "G2", "TAIL")),
         ("XM2B", 20, 1, 2, ("D2", "G2", "TAIL")),
         ("XM1B", 20, 1, 2, ("D1", "G1", "TAIL")),
+        ("XMC2", 0.5, 0.4, 1, ("INP", "CKN", "G1")),
+        ("XMC4", 0.5, 0.4, 1, ("INN", "CKN", "G2")),
+    ]
+    rest = [
         ("XMK1", 1, 0.4, 1, ("S3", "CKB", "D1")),
         ("XMK2", 1, 0.4, 1, ("S4", "CKB", "D2")),
         ("XMK3", 1, 0.4, 1, ("S4", "CK", "D1")),
@@ -280,15 +304,13 @@ def gm_cell(core):
         ("XMBP4", 1, 4, 1, ("VCN", "VBP", "BP3")),
         ("XMI2", 0.3, 0.4, 1, ("CKN", "CK", "AVDD")),
         ("XMI4", 0.3, 0.4, 1, ("CKBN", "CKB", "AVDD")),
-        ("XMC2", 0.5, 0.4, 1, ("G1", "CKN", "INP")),
-        ("XMC4", 0.5, 0.4, 1, ("G2", "CKN", "INN")),
-        ("XMC6", 0.5, 0.4, 1, ("G2", "CKBN", "INP")),
-        ("XMC8", 0.5, 0.4, 1, ("G1", "CKBN", "INN")),
         ("XMO2", 0.5, 0.4, 1, ("OUT", "HOLD", "OI")),
     ]
     x = 3.0
     first = x
-    for name, w, l, ng, nets in pmos:
+    starts = {}
+    for name, w, l, ng, nets in bias + inputs + rest:
+        starts[name] = x
         x = block.mos(name, hv_pmos, w, l, ng, nets, x, "above", y=2.0) + 0.4
     row_above = block.cell.dbbox()
     block.cover("NWell", row_above, 0.8, "above")
@@ -300,11 +322,17 @@ def gm_cell(core):
     block.box("ThickGateOx", well.left - 0.6, row_above.bottom - 0.6, well.right + 0.6, well.top + 0.6)
 
     # NMOS ROW
-    # Mirror halves ABBA between the cascodes, the mirror chopper beside them
+    # The input chopper's NMOS halves sit under the pair, so that their gate
+    # node stubs cross the channel inside the span of the PMOS halves. Each gate
+    # node stub runs beside one CK and one CKB gate stub.
     nmos = [
         ("XMBN2", 1, 4, 1, ("BN1", "VBN", "AVSS")),
         ("XMBN1", 1, 4, 1, ("VCP", "VBN", "BN1")),
         ("XMDN", 0.5, 20, 1, ("VCN", "VCN", "AVSS")),
+        ("XMC1", 0.5, 0.45, 1, ("G1", "CK", "INP")),
+        ("XMC7", 0.5, 0.45, 1, ("G1", "CKB", "INN")),
+        ("XMC3", 0.5, 0.45, 1, ("G2", "CK", "INN")),
+        ("XMC5", 0.5, 0.45, 1, ("G2", "CKB", "INP")),
         ("XM5", 4, 2, 1, ("YD", "VCN", "X5")),
         ("XM7A", 2, 4, 1, ("Y7", "YD", "AVSS")),  # XM7 and XM8 in halves, ABBA
         ("XM8A", 2, 4, 1, ("Y8", "YD", "AVSS")),
@@ -317,18 +345,24 @@ def gm_cell(core):
         ("XMM4", 1, 0.45, 1, ("X6", "CKN", "Y7")),
         ("XMI1", 0.3, 0.45, 1, ("CKN", "CK", "AVSS")),
         ("XMI3", 0.3, 0.45, 1, ("CKBN", "CKB", "AVSS")),
-        ("XMC1", 0.5, 0.45, 1, ("G1", "CK", "INP")),
-        ("XMC3", 0.5, 0.45, 1, ("G2", "CK", "INN")),
-        ("XMC5", 0.5, 0.45, 1, ("G2", "CKB", "INP")),
-        ("XMC7", 0.5, 0.45, 1, ("G1", "CKB", "INN")),
         ("XMO1", 0.5, 0.45, 1, ("OUT", "HOLDB", "OI")),
     ]
     x = first
     for name, w, l, ng, nets in nmos:
+        if name == "XMC1":
+            x = max(x, starts["XM1A"])
         x = block.mos(name, hv_nmos, w, l, ng, nets, x, "below", y=-2.0) + 0.4
     row_below = block.rows["below"].dbbox()
     block.cover("ThickGateOx", row_below, 0.6, "below")
     block.tap("ptap1", first - 2.0, x, row_below.bottom - 1.6, "below", "AVSS")
+
+    # GATE NODE SHIELD
+    # G1 and G2 take the top tracks with AVDD under them, and the chopper
+    # clocks run at the bottom. Every clock track is stretched over the gate
+    # nodes' span, so each gate stub from the row below crosses all four.
+    block.top = ["G1", "G2", "AVDD"]
+    block.bottom = ["CKB", "CK"]
+    block.cover_span = {net: ["G1", "G2"] for net in ("AVDD", "CK", "CKB", "CKN", "CKBN")}
 
     block.route(0.0)
     return block
@@ -342,9 +376,9 @@ PRECHARGE = dict(w=0.5, l=64.18, b=2)  # 194 um of rppd, 100 kOhm
 
 
 def capacitor(block, x, base):
-    """cap_cmim in the row above, its TopMetal1 plate (CT) and Metal5 plate
-    (AVSS) both brought down on Metal5 pads to Metal2. Returns the right edge
-    and the CT landing."""
+    """cap_cmim in the row above, its TopMetal1 plate (CT) brought down on a
+    Metal5 pad to the Metal4 CT line and its Metal5 plate (AVSS) to Metal2.
+    Returns the right edge and the CT landing."""
     core = block.core
     device = core.pcell("cmim", w="18.26u", l="18.26u")
     mim = core.shapes(device, "MIM")[0]
@@ -352,22 +386,25 @@ def capacitor(block, x, base):
     block.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(origin)))
     mim = mim.moved(origin)
     pad_y = base + 0.35
+    top_y = base + 1.1
 
     # TOP PLATE
     # The strap is kept to the minimum TopMetal1 width and the pad to the
     # TopVia1 enclosure, because every femtofarad on CT adds 0.2% to C_eff.
+    # The pad sits at the height of the CT line, so the line needs no riser
+    # and the strap outside the bottom plate stays short.
     top_x = mim.left + 1.2
-    block.box("TopMetal1", top_x - 0.82, pad_y - 0.7, top_x + 0.82, mim.bottom + 1.2)
-    block.box("Metal5", top_x - 0.35, pad_y - 0.35, top_x + 0.35, pad_y + 0.35)
-    block.square("TopVia1", top_x, pad_y, 0.42)
-    block.stack(top_x, pad_y, "Metal2", "Metal5")
+    block.box("TopMetal1", top_x - 0.82, top_y - 0.82, top_x + 0.82, mim.bottom + 1.2)
+    block.box("Metal5", top_x - 0.35, top_y - 0.35, top_x + 0.35, top_y + 0.35)
+    block.square("TopVia1", top_x, top_y, 0.42)
+    block.stack(top_x, top_y, "Metal4", "Metal5")
 
     # BOTTOM PLATE
     tab_x = mim.right - 1.5
     block.box("Metal5", tab_x - 0.5, pad_y - 0.2, tab_x + 0.5, mim.bottom)
     block.stack(tab_x, pad_y, "Metal2", "Metal5")
     block.terminals.append(("AVSS", tab_x, pad_y, "above"))
-    return mim.right + 0.6, db.DPoint(top_x, pad_y)
+    return mim.right + 0.6, db.DPoint(top_x, top_y)
 
 
 def bridge(core):
@@ -383,7 +420,8 @@ def bridge(core):
         ("XMENP", 0.3, 0.4, 1, ("ENB", "EN", "AVDD")),
         ("XMSWB", 2, 0.4, 1, ("TOPB", "ENB", "AVDD")),
         ("XMSWR", 40, 0.4, 4, ("TOPR", "ENB", "AVDD")),
-        ("XMPRE", 60, 0.4, 6, ("TOPP", "HOLDB", "AVDD")),
+        ("XMPREN", 60, 0.4, 6, ("PEN", "ENB", "AVDD")),
+        ("XMPRE", 60, 0.4, 6, ("TOPP", "HOLDB", "PEN")),
         ("XTGAP", 0.3, 0.4, 1, ("VA", "HOLDB", "PRE")),
         ("XTGBP", 0.3, 0.4, 1, ("VB", "HOLDB", "PRE")),
         ("XTG1P", 0.3, 0.4, 1, ("CT", "PH1B", "AVSS")),
@@ -410,12 +448,11 @@ def bridge(core):
 
     # CT LINE
     ct = [(tx, ty) for net, tx, ty, _ in block.terminals if net == "CT"]
-    line_y = base - 1.7
+    line_y = landing.y
     for tx, ty in ct:
         block.stack(tx, ty, "Metal2", "Metal4")
         block.box("Metal4", tx - 0.2, line_y - 0.15, tx + 0.2, ty)
-    block.box("Metal4", min(tx for tx, _ in ct) - 0.2, line_y - 0.15, landing.x + 0.2, line_y + 0.15)
-    block.box("Metal4", landing.x - 0.2, line_y - 0.15, landing.x + 0.2, landing.y)
+    block.box("Metal4", min(tx for tx, _ in ct) - 0.2, line_y - 0.15, landing.x, line_y + 0.15)
 
     # REFERENCE DIVIDER
     # Four segments each of XRREFT (A) and XRREFB (B) in ABBAABBA between two
@@ -482,10 +519,30 @@ def bridge(core):
     return block
 
 
+# PLATE PROBE
+# A lone cap_cmim of the same PCell and size as C, with nothing else drawn. Its
+# extraction gives the terms that Magic adds to the bare top plate, which the
+# bridge's own C carries as well (tools/plate_correction.py).
+
+def cmim_probe(core):
+    cell = core.layout.create_cell("cmim_probe")
+    device = core.pcell("cmim", w="18.26u", l="18.26u")
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    top = core.shapes(device, "TopMetal1")[0]
+    bottom = core.shapes(device, "Metal5")[0]
+    cell.shapes(core.layout.layer(126, 25)).insert(db.DText("PLUS", db.DTrans(top.center().to_v())))
+
+    # bottom plate label beside the top plate
+    corner = db.DVector(bottom.left + 0.3, bottom.bottom + 0.3)
+    cell.shapes(core.layout.layer(67, 25)).insert(db.DText("MINUS", db.DTrans(corner)))
+    return cell
+
+
 def main():
     core = Core()
     os.makedirs(GDS, exist_ok=True)
     blocks = [bridge(core), gm_cell(core)]
+    probe = cmim_probe(core)
     top = core.layout.create_cell("core")
     x = 0.0
     for block in blocks:
@@ -502,6 +559,9 @@ def main():
     options.clear_cells()
     options.add_cell(top.cell_index())
     core.layout.write(os.path.join(GDS, "core.gds"), options)
+    options.clear_cells()
+    options.add_cell(probe.cell_index())
+    core.layout.write(os.path.join(GDS, "cmim_probe.gds"), options)
 
 
 main()

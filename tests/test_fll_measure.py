@@ -132,11 +132,59 @@ def settling(count, error=0.01, envelope=70, period=500e-9):
     return [period * (1 + error * np.exp(-k / envelope)) for k in range(count)]
 
 
+def decay(after_hold, error, tau=20, period=500e-9):
+    """40 periods on R*C until HOLD falls at 20 us, then an error decaying
+    with tau SC periods, as the loop with its zero settles."""
+    return [period] * 40 + [period * (1 + error * np.exp(-k / tau)) for k in range(after_hold)]
+
+
+def window_means(periods, count, window=fm.WINDOW):
+    """Mean period of the last `count` whole windows, oldest first, straight
+    from the period list. The clock ends on the rising edge of its last
+    period, so that period is not whole."""
+    whole = len(periods) - 1
+    return [np.mean(periods[whole - (k + 1) * window:whole - k * window]) for k in reversed(range(count))]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_locks_then_settles(sign):
+    # 1% at HOLD, decaying over 20 SC periods (1/wc of about 10 us at tt)
+    found = {}
+    for count in range(3 * fm.WINDOW, 400):
+        result = check(decay(count, sign * 0.01))
+        for name in ("locked", "settled"):
+            if getattr(result, name) and name not in found:
+                found[name] = count
+        if "settled" in found:
+            break
+    expected = {}
+    for count in range(3 * fm.WINDOW, 400):
+        first, previous, last = window_means(decay(count, sign * 0.01), 3)
+        if "locked" not in expected and abs(last / previous - 1) <= 3e-4 and abs(last / first - 1) <= 6e-4:
+            expected["locked"] = count
+        if abs(last / previous - 1) <= 2e-5 and abs(previous / first - 1) <= 2e-5:
+            expected["settled"] = count
+            break
+    assert found == expected
+    assert found["locked"] < found["settled"]
+    # the error left in the last window when the run settles
+    left = abs(window_means(decay(found["settled"], sign * 0.01), 1)[0] / 500e-9 - 1)
+    assert 2e-6 < left < 1e-5
+
+
+def test_settled_needs_the_earlier_window_too():
+    # a step of 0.01% between the first and second window, flat after it
+    periods = [500e-9] * 40 + [500.05e-9] * 16 + [500e-9] * 33
+    result = check(periods)
+    assert result.locked is True
+    assert result.settled is False
+
+
 def test_settling_run_stops_once_its_drift_is_small():
-    # 1% decaying over 70 periods: the drift a window, 0.37 of the error, reaches
-    # 0.03% about 240 periods in, the error then being 0.03% to 0.1%
-    assert check(settling(200)).locked is False
-    result = check(settling(320))
+    # 1% decaying over 70 periods: the drift a window, 0.2 of the error, falls
+    # to 0.03% about 140 periods in
+    assert check(settling(120)).locked is False
+    result = check(settling(200))
     assert result.locked is True
     assert result.hold_end == pytest.approx(20e-6, abs=1e-9)
     assert 0 < -result.drift <= fm.STOP_DRIFT
@@ -144,18 +192,18 @@ def test_settling_run_stops_once_its_drift_is_small():
 
 def test_no_stop_before_hold_falls():
     result = check([500e-9] * 300, hold_end=1.0)
-    assert result.locked is False and result.hold_end is None
+    assert result.locked is False and result.hold_end is None and result.settled is False
 
 
 def test_no_stop_with_too_few_windows_after_hold():
-    result = check([500e-9] * 120, hold_end=20e-6)
+    result = check([500e-9] * 80, hold_end=20e-6)
     assert result.locked is False and result.drift is None
 
 
 def test_overshoot_peak_is_not_a_stop():
     # a slow hump 0.2% high whose top lies between the last two windows: they
     # agree, the first does not
-    periods = [500e-9 * (1 + 2e-3 * np.exp(-((k - 168) / 40) ** 2)) for k in range(200)]
+    periods = [500e-9 * (1 + 2e-3 * np.exp(-((k - 84) / 20) ** 2)) for k in range(100)]
     result = check(periods, hold_end=T_ENABLE + 1e-6)
     assert abs(result.drift) <= fm.STOP_DRIFT
     assert result.locked is False
@@ -163,7 +211,43 @@ def test_overshoot_peak_is_not_a_stop():
 
 @pytest.mark.parametrize("imbalance", [6e-3, -6e-3])
 def test_unbalanced_bridge_is_no_stop(imbalance):
-    assert check([500e-9] * 200, imbalance=imbalance).locked is False
+    result = check([500e-9] * 200, imbalance=imbalance)
+    assert result.locked is False and result.settled is False
+
+
+# WINDOWS AFTER HOLD
+
+def test_window_table_gives_each_window_period():
+    periods = [500e-9] * 40 + [510e-9] * 16 + [505e-9] * 16 + [500e-9] * 20
+    time, clock = square(periods)
+    waves = waves_for(time, clock)
+    table = fm.window_table(time, clock, waves["hold"], VDD, T_ENABLE)
+    assert [round(period * 1e9, 6) for _, period in table] == [510, 505, 500]
+    assert table[0][0] == pytest.approx(20e-6 + 16 * 510e-9 + 1.5e-9, abs=1e-12)
+
+
+def test_window_table_without_a_window_fails():
+    time, clock = square([500e-9] * 50)
+    waves = waves_for(time, clock)
+    with pytest.raises(fm.MeasureError):
+        fm.window_table(time, clock, waves["hold"], VDD, T_ENABLE)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reversals_of_settling_overshoot_and_ringing(sign):
+    steps = np.arange(12)
+    settling_run = 500 * (1 + sign * 1e-2 * np.exp(-steps / 2))
+    overshoot = 500 * (1 + sign * 1e-2 * np.array([1, -0.2, -0.05, -0.01, 0, 0, 0, 0, 0, 0, 0, 0]))
+    ringing = 500 * (1 + sign * 1e-2 * np.exp(-steps / 4) * np.cos(steps * 1.3))
+    assert fm.reversals(list(settling_run)) == 0
+    assert fm.reversals(list(overshoot)) == 1
+    assert fm.reversals(list(ringing)) >= 3
+
+
+def test_reversals_ignore_moves_below_the_threshold():
+    wobble = [500 * (1 + 1e-6 * (-1) ** k) for k in range(10)]
+    assert fm.reversals(wobble) == 0
+    assert fm.reversals([500 * (1 + 1e-4 * (-1) ** k) for k in range(10)]) == 8
 
 
 # BOTH ORDERS
@@ -219,7 +303,8 @@ def write_run(directory, tag, periods, params=None):
     np.savetxt(os.path.join(directory, f"fll_wave_{tag}.txt"), np.column_stack(columns))
     with open(os.path.join(directory, f"fll_columns_{tag}.txt"), "w") as handle:
         handle.write("\n".join(waves) + "\n")
-    values = dict(PARAMS, t_stop=time[-1], time_after_hold=time[-1] - 20e-6, cpu_after_hold=100.0, cpu_end=300.0)
+    values = dict(PARAMS, t_stop=time[-1], time_after_hold=time[-1] - 20e-6, cpu_after_hold=100.0, cpu_end=300.0,
+                  stopped_locked=1, stopped_settled=1)
     values.update(params or {})
     with open(os.path.join(directory, f"fll_params_{tag}.txt"), "w") as handle:
         for key, value in values.items():
@@ -248,22 +333,34 @@ def test_run_cut_short_fails(tmp_path, monkeypatch):
     assert measure(tmp_path, "mismatch", monkeypatch) == 1
 
 
-def test_lock_prints_figures_without_step(tmp_path, monkeypatch, capsys):
+def test_mismatch_prints_figures_without_step(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "a", [500e-9] * 200)
-    assert measure(tmp_path, "lock", monkeypatch) == 0
+    assert measure(tmp_path, "mismatch", monkeypatch) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["period_error_pct"]) == pytest.approx(0, abs=1e-6)
     assert float(figures["analog_power_uw"]) == pytest.approx(6.6, rel=1e-6)
     assert float(figures["current_vco_ua"]) == pytest.approx(1.25, rel=1e-6)
-    assert figures["locked"] == "1"
+    assert figures["locked"] == "1" and figures["locked_a"] == "1"
+    assert float(figures["simulated_us"]) == pytest.approx(100, abs=0.01)
     assert "period_step_pct" not in figures
 
 
-def test_lock_prints_its_cost(tmp_path, monkeypatch, capsys):
+def test_mismatch_prints_its_cost_and_windows(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "a", [500e-9] * 200)
-    assert measure(tmp_path, "lock", monkeypatch) == 0
+    assert measure(tmp_path, "mismatch", monkeypatch) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["cost_s_per_us"]) == pytest.approx(10.0, rel=1e-6)
+    rows = np.loadtxt(tmp_path / "fll_windows_a.txt", ndmin=2)
+    assert rows.shape == (9, 3)
+    assert np.allclose(rows[:, 1], 500, atol=1e-4)
+
+
+def test_run_that_did_not_settle_is_reported(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "a", [500e-9] * 200, params={"stopped_settled": 0})
+    write_run(tmp_path, "b", [505e-9] * 200, params={"r_dc": 1.01e6})
+    assert measure(tmp_path, "lock", monkeypatch) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["settled_a"] == "0" and figures["settled_b"] == "1"
 
 
 def test_cost_is_cpu_over_simulated_time():
@@ -284,18 +381,27 @@ def test_run_without_cpu_record_fails(tmp_path, monkeypatch):
     assert measure(tmp_path, "lock", monkeypatch) == 1
 
 
-def test_rstep_prints_step(tmp_path, monkeypatch, capsys):
+def test_lock_prints_the_step(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "a", [500e-9] * 200)
     write_run(tmp_path, "b", [505e-9] * 200, params={"r_dc": 1.01e6})
-    assert measure(tmp_path, "rstep", monkeypatch) == 0
+    assert measure(tmp_path, "lock", monkeypatch) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["period_step_pct"]) == pytest.approx(1.0, abs=1e-4)
+    assert float(figures["period_error_pct"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["simulated_us"]) == pytest.approx(2 * 100.5, abs=0.1)
     assert figures["locked"] == "1"
 
 
-def test_rstep_without_second_run_fails(tmp_path, monkeypatch):
+def test_lock_without_second_run_fails(tmp_path, monkeypatch):
     write_run(tmp_path, "a", [500e-9] * 200)
-    assert measure(tmp_path, "rstep", monkeypatch) == 1
+    assert measure(tmp_path, "lock", monkeypatch) == 1
+
+
+def test_run_without_stop_record_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, "a", [500e-9] * 200)
+    lines = (tmp_path / "fll_params_a.txt").read_text().splitlines()
+    (tmp_path / "fll_params_a.txt").write_text("\n".join(line for line in lines if "stopped_locked" not in line))
+    assert measure(tmp_path, "mismatch", monkeypatch) == 1
 
 
 def test_columns_that_do_not_match_the_wave_fail(tmp_path, monkeypatch):
@@ -307,7 +413,7 @@ def test_columns_that_do_not_match_the_wave_fail(tmp_path, monkeypatch):
 
 def test_supply_pins_get_ammeters():
     top, blocks = lb.probed_top("XVCO AVDD AVSS EN VLPF P0 vco\nXLD DVDD DVSS P0 PH0 level_down\nCW VA AVSS 8f\n"
-                                "XBR AVDD AVSS EN VA VB bridge rscale={rscale}")
+                                "XBR AVDD AVSS EN VA VB bridge")
     assert blocks == [("vco", "i(v.xtop.vsupply_xvco)"), ("level_down", "i(v.xtop.vsupply_xld)"),
                       ("bridge", "i(v.xtop.vsupply_xbr)")]
     assert "XVCO AVDD_xvco AVSS EN VLPF P0 vco" in top
@@ -347,34 +453,78 @@ def test_top_without_blocks_fails():
         lb.probed_top("CW VA AVSS 8f")
 
 
-SCHEMATIC_BRIDGE = ".subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB rscale=1\n.ends\n"
-EXTRACTED_BRIDGE = ".subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB\n.ends\n"
+BRIDGE = ".subckt bridge AVDD AVSS EN HOLD HOLDB PH1 PH1B PH2 PH2B VA VB\n.ends\n"
 
 
-def test_deck_carries_the_step_and_the_netlist(tmp_path):
+def test_deck_carries_the_supply_and_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(SCHEMATIC_BRIDGE)
-    deck, vectors, columns = lb.lock_deck("/h/header.spice", str(netlist), "b", lb.R_STEP, 0.0)
+    netlist.write_text(BRIDGE)
+    deck, vectors, columns = lb.lock_deck("/h/header.spice", str(netlist), "b", 0.15)
     assert columns[0] == "clock" and "current_vco" in columns
     assert vectors[0] == "v(xtop.phi2)" and len(vectors) == len(columns)
     assert deck.splitlines()[0].startswith("fll_top lock run b")
     assert f".include {netlist}" in deck
-    assert "bridge rscale={rscale}" in deck
-    assert ".param rscale=1.01" in deck
+    assert "Vsupply_xbridge AVDD AVDD_xbridge 0" in deck
+    assert ".param avdd_run={vdd+0.15}" in deck
+    assert "rscale" not in deck
     assert "$ROOT" not in deck
     assert ".control" not in deck
 
 
-def test_extracted_bridge_takes_no_scale(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(EXTRACTED_BRIDGE)
-    deck, _, _ = lb.lock_deck("/h/header.spice", str(netlist), "a", 1.0, 0.0)
-    assert "bridge rscale" not in deck
-    assert " bridge\n" in deck
+# TRANSDUCER STEP
+
+class FakeSimulator:
+    """Answers the lock bench's short runs with R of a resistor whose
+    temperature coefficient is tc1 per kelvin and tc2 per kelvin squared."""
+
+    def __init__(self, tc1, tc2=0.0, r0=1e6):
+        self.tag = "b"
+        self.tc1, self.tc2, self.r0 = tc1, tc2, r0
+        self.trise = 0.0
+        self.alters = []
+
+    def send(self, *commands):
+        values = {}
+        for command in commands:
+            if command.startswith("alter") and "[trise]=" in command:
+                self.trise = float(command.split("=")[1])
+                self.alters.append(self.trise)
+            elif command == "print rdc":
+                values["rdc"] = str(self.r0 * (1 + self.tc1 * self.trise + self.tc2 * self.trise ** 2))
+            elif command == "print cap":
+                values["cap"] = "5e-13"
+            elif command == "print avdd_run":
+                values["avdd_run"] = "3.3"
+            elif command == "print dvdd_run":
+                values["dvdd_run"] = "1.2"
+            elif command == "reset":
+                pass
+        return values
+
+    def number(self, values, key):
+        return float(values[key])
 
 
-def test_step_on_extracted_bridge_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(EXTRACTED_BRIDGE)
+@pytest.mark.parametrize("tc1, tc2", [(-2300e-6, 2.1e-6), (-1950e-6, 2.1e-6), (-2500e-6, 0.0)])
+def test_transducer_steps_by_one_percent(tc1, tc2):
+    simulator = FakeSimulator(tc1, tc2)
+    base = lb.transducer_parameters(simulator, "xr", "xc")
+    params = lb.step_transducer(simulator, "xr", "xc", lb.R_STEP, base)
+    assert params["rdc"] / base["rdc"] - 1 == pytest.approx(0.01, abs=lb.STEP_TOLERANCE)
+    assert params["trise"] < 0
+    assert simulator.alters[-1] == pytest.approx(params["trise"])
+
+
+def test_resistor_that_does_not_move_fails():
+    simulator = FakeSimulator(0.0)
+    base = lb.transducer_parameters(simulator, "xr", "xc")
     with pytest.raises(fm.MeasureError):
-        lb.lock_deck("/h/header.spice", str(netlist), "b", lb.R_STEP, 0.0)
+        lb.step_transducer(simulator, "xr", "xc", lb.R_STEP, base)
+
+
+def test_step_that_lands_off_fails():
+    # a strongly curved coefficient leaves the secant outside the tolerance
+    simulator = FakeSimulator(-2300e-6, 2e-4)
+    base = lb.transducer_parameters(simulator, "xr", "xc")
+    with pytest.raises(fm.MeasureError):
+        lb.step_transducer(simulator, "xr", "xc", lb.R_STEP, base)

@@ -7,11 +7,12 @@ import numpy as np
 
 LOCK_TOLERANCE = 1e-3      # lock: the period stays within 0.1% of its final value
 CHOPPER_PERIODS = 8        # SC periods in one chopper period
-WINDOW = 32                # SC periods in one period measurement, four chopper periods
+WINDOW = 16                # SC periods in one period measurement, two chopper periods
 BALANCE_TOLERANCE = 5e-3   # bridge balanced: mean VA - VB within 5 mV
 STOP_DRIFT = 3e-4          # early stop: last window within 0.03% of the one before
+SETTLE_DRIFT = 2e-5        # settled: two window-to-window changes within 0.002%
 
-LockCheck = namedtuple("LockCheck", "locked hold_end drift")
+LockCheck = namedtuple("LockCheck", "locked hold_end drift settled")
 
 
 class MeasureError(Exception):
@@ -115,26 +116,50 @@ def falling_edge_after(time, signal, threshold, after):
     return edges[0]
 
 
-def lock_check(time, clock, hold, bridge_error, vdd, t_enable, window=WINDOW, tolerance=STOP_DRIFT):
+def lock_check(time, clock, hold, bridge_error, vdd, t_enable, window=WINDOW, tolerance=STOP_DRIFT,
+               settle=SETTLE_DRIFT):
     """Whether a run may stop: three windows after HOLD fell, the last within
     tolerance of the one before and within twice that of the first, and the
-    bridge balanced over the last. While the error decays by R*Cf, a drift of
-    0.03% a window leaves about 0.08% to go, inside the 0.1% lock; the first
-    window keeps a slow overshoot peak from passing as a lock."""
+    bridge balanced over the last. The first window keeps a slow overshoot peak
+    from passing as a lock. Settled asks more of the same three windows: both
+    window-to-window changes within settle, which a run needs before its period
+    enters a 1% step."""
     try:
         hold_end = falling_edge_after(time, hold, vdd / 2, t_enable)
     except MeasureError:
-        return LockCheck(False, None, None)
+        return LockCheck(False, None, None, False)
     edges = rising_edges(time, clock, vdd / 2)
     edges = edges[edges > hold_end]
     if len(edges) < 3 * window + 1:
-        return LockCheck(False, hold_end, None)
+        return LockCheck(False, hold_end, None, False)
     first, previous, last = (window_period(edges, window, offset=k * window) for k in (2, 1, 0))
     drift = float(last / previous - 1)
     imbalance = average_over(time, bridge_error, edges[-1 - window], edges[-1])
-    locked = bool(abs(drift) <= tolerance and abs(last / first - 1) <= 2 * tolerance
-                  and abs(imbalance) <= BALANCE_TOLERANCE)
-    return LockCheck(locked, hold_end, drift)
+    balanced = abs(imbalance) <= BALANCE_TOLERANCE
+    locked = bool(abs(drift) <= tolerance and abs(last / first - 1) <= 2 * tolerance and balanced)
+    settled = bool(locked and abs(drift) <= settle and abs(previous / first - 1) <= settle)
+    return LockCheck(locked, hold_end, drift, settled)
+
+
+def window_table(time, clock, hold, vdd, t_enable, window=WINDOW):
+    """Period of each whole window after HOLD falls, counted from the first
+    clock edge after it: rows of (window end time, period)."""
+    hold_end = falling_edge_after(time, hold, vdd / 2, t_enable)
+    edges = rising_edges(time, clock, vdd / 2)
+    edges = edges[edges > hold_end]
+    count = (len(edges) - 1) // window
+    if count < 1:
+        raise MeasureError("no whole window after HOLD falls")
+    return [(edges[(k + 1) * window], (edges[(k + 1) * window] - edges[k * window]) / window) for k in range(count)]
+
+
+def reversals(periods, threshold=SETTLE_DRIFT):
+    """Turns of a window period sequence: sign changes between successive moves
+    larger than threshold (relative). A settling run has none, a run with one
+    overshoot one, and a ringing run more."""
+    moves = [b / a - 1 for a, b in zip(periods[:-1], periods[1:])]
+    signs = [1 if move > 0 else -1 for move in moves if abs(move) > threshold]
+    return sum(1 for a, b in zip(signs[:-1], signs[1:]) if a != b)
 
 
 def run_figures(time, waves, params, window=WINDOW):
@@ -175,6 +200,8 @@ def run_figures(time, waves, params, window=WINDOW):
         "hold_vlpf_error_mv": float(np.interp(hold_end, time, waves["vlpf_error"])) * 1e3,
         "lock_time_us": (found - params["t_enable"]) * 1e6 if found is not None else -1,
     }
+    table = window_table(time, waves["clock"], waves["hold"], vdd, params["t_enable"], window)
+    figures["period_reversals"] = reversals([period for _, period in table])
     for name in sorted(waves):
         if name.startswith("current_"):
             figures[f"{name}_ua"] = average_over(time, waves[name], begin, end) * 1e6

@@ -18,8 +18,10 @@ FIXTURE = os.path.join(ROOT, "benches", "loop_fixture.sp")
 
 T_ENABLE = 2e-6          # EN edge in the fixture
 START_ALLOWANCE = 60e-6  # bias start and HOLD, the longest allowed
-CF_OVER_C = 70           # settling envelope R*Cf in SC periods, Cf/C at tt and above
-R_STEP = 1.01            # transducer step of the second run
+SETTLE_ALLOWANCE = 56e-6 # after HOLD, about 5.5/wc of the loop
+R_STEP = 0.01            # transducer step of the second run
+TRISE_GUESS = -4.35      # kelvin of the transducer's own temperature, about +1% of R
+STEP_TOLERANCE = 1e-4    # the second run's R within 1.01 +- 0.0001 of the first
 SUPPLY_STEP = 0.15       # AVDD offset each side of the corner supply
 COST_SLICE = 20e-6       # simulated time after HOLD of the cost run
 
@@ -39,17 +41,17 @@ WAVES = {
 CHECK_WAVES = ["v(xtop.phi2)", "v(xtop.hold)", "v(xtop.va)", "v(xtop.vb)"]
 
 # RUNS OF A MODE
-# Each run is (tag, rscale, avdd offset). Every run is paused once a window
-# (fm.WINDOW SC periods) to look at HOLD and the period. A run ends a number of
-# envelopes after HOLD falls; a mode with early stop ends sooner, at the first
-# pause where fm.lock_check holds. The R step and the supply runs need both
-# periods settled to a few 0.001%, so they always run their six envelopes.
+# Each run is (tag, relative R step, AVDD offset), and all runs of a mode start
+# together from enable as single-thread ngspice processes. Every run is paused
+# once a window (fm.WINDOW SC periods) to look at HOLD and the period, and
+# stops at the first pause where fm.lock_check holds (stop "locked") or where
+# the period has also settled (stop "settled"), or SETTLE_ALLOWANCE after HOLD.
+# The R step and the supply runs need both periods settled to a few 0.001%.
 MODES = {
-    "lock": {"runs": [("a", 1.0, 0.0)], "envelopes": 6, "early_stop": True},
-    "mismatch": {"runs": [("a", 1.0, 0.0)], "envelopes": 6, "early_stop": True},
-    "rstep": {"runs": [("a", 1.0, 0.0), ("b", R_STEP, 0.0)], "envelopes": 6, "early_stop": False},
-    "supply": {"runs": [("a", 1.0, -SUPPLY_STEP), ("b", 1.0, SUPPLY_STEP)], "envelopes": 6, "early_stop": False},
-    "cost": {"runs": [("a", 1.0, 0.0)], "envelopes": 0, "early_stop": False},
+    "lock": {"runs": [("a", 0.0, 0.0), ("b", R_STEP, 0.0)], "stop": "settled", "step": "rstep"},
+    "mismatch": {"runs": [("a", 0.0, 0.0)], "stop": "locked", "step": None},
+    "supply": {"runs": [("a", 0.0, -SUPPLY_STEP), ("b", 0.0, SUPPLY_STEP)], "stop": "settled", "step": "supply"},
+    "cost": {"runs": [("a", 0.0, 0.0)], "stop": "cost", "step": None},
 }
 
 
@@ -74,26 +76,11 @@ def probed_top(text):
     return "\n".join(lines), blocks
 
 
-def has_rscale(netlist_text):
-    """True where the bridge subcircuit takes the transducer scale (a schematic)."""
-    for line in netlist_text.splitlines():
-        tokens = line.lower().split()
-        if len(tokens) > 1 and tokens[0] == ".subckt" and tokens[1] == "bridge":
-            return any(token.startswith("rscale=") for token in tokens)
-    raise fm.MeasureError("the netlist has no bridge subcircuit")
-
-
-def lock_deck(header, netlist, tag, rscale, avdd_offset):
-    """The circuit of one run, and the vectors and names of its wave columns."""
+def lock_deck(header, netlist, tag, avdd_offset):
+    """The circuit of one run, and the vectors and names of its wave columns.
+    The transducer step is applied by temperature offset in the run itself."""
     with open(TOP) as handle:
         top, blocks = probed_top(handle.read())
-    # an extracted bridge has a fixed transducer, so it takes no rscale
-    with open(netlist) as handle:
-        scalable = has_rscale(handle.read())
-    if not scalable:
-        if rscale != 1.0:
-            raise fm.MeasureError("a transducer step needs the bridge schematic (signoff sim --schematic)")
-        top = top.replace(" bridge rscale={rscale}", " bridge")
     with open(FIXTURE) as handle:
         fixture = handle.read().replace("$ROOT", ROOT)
     vectors = list(WAVES.values()) + [vector for _, vector in blocks]
@@ -104,7 +91,6 @@ def lock_deck(header, netlist, tag, rscale, avdd_offset):
         f".include {header}",
         f".include {netlist}",
         top,
-        f".param rscale={rscale}",
         f".param avdd_run={{vdd+{avdd_offset}}}",
         ".csparam avdd_value={avdd_run}",
         ".csparam dvdd={dvdd}",
@@ -145,6 +131,7 @@ def bridge_devices(netlist_text):
 # paused, looked at and resumed. A command batch ends with an echo of a marker.
 
 CHILDREN = []
+PRINTED = re.compile(r"^(\w+) = (\S+)$")  # a scalar from ngspice's print, numdgt digits
 
 
 class Simulator:
@@ -175,6 +162,9 @@ class Simulator:
             if text.startswith("@@"):
                 key, _, value = text[2:].partition(" ")
                 values[key] = value.strip()
+            match = PRINTED.match(text)
+            if match:
+                values[match.group(1)] = match.group(2)
         raise fm.MeasureError(f"ngspice of run {self.tag} has exited; see lock_{self.tag}.log")
 
     def cpu_seconds(self):
@@ -200,36 +190,66 @@ class Simulator:
         self.log.close()
 
 
-def simulate(directory, tag, vectors, columns, envelopes, early_stop, devices):
-    """One run from zero: pauses once a window, stops, writes the wave and parameter files."""
+def transducer_parameters(simulator, resistor, capacitor):
+    """R and C of the instances from a short run."""
+    values = simulator.send(
+        f"tran 1n 20n 0 {MAX_STEP} uic",
+        f"let rdc = @n.xtop.xbridge.{resistor}.nr1[r_dc]",
+        f"let cap = @c.xtop.xbridge.{capacitor}.c1[capacitance]",
+        "let avdd_run = avdd_value", "let dvdd_run = dvdd",
+        "print rdc", "print cap", "print avdd_run", "print dvdd_run",
+        "destroy all", "reset")
+    return {key: simulator.number(values, name)
+            for key, name in (("rdc", "rdc"), ("cap", "cap"), ("vdd", "avdd_run"), ("dvdd", "dvdd_run"))}
+
+
+def step_transducer(simulator, resistor, capacitor, step, base):
+    """Raises R by step through the transducer's own temperature offset, since
+    an extracted transducer's drawn length is fixed. The offset is found from
+    one trial offset by the secant, then checked; reset drops an alter, so it
+    is applied again after every reset."""
+    alter = f"alter @n.xtop.xbridge.{resistor}.nr1[trise]="
+    simulator.send(alter + f"{TRISE_GUESS}")
+    trial = transducer_parameters(simulator, resistor, capacitor)
+    change = trial["rdc"] / base["rdc"] - 1
+    if not change > 0:
+        raise fm.MeasureError(f"run {simulator.tag}: a trise of {TRISE_GUESS} K moved R by {change:.3g}")
+    trise = TRISE_GUESS * step / change
+    simulator.send(alter + f"{trise:.8g}")
+    params = transducer_parameters(simulator, resistor, capacitor)
+    achieved = params["rdc"] / base["rdc"] - 1
+    if abs(achieved - step) > STEP_TOLERANCE:
+        raise fm.MeasureError(f"run {simulator.tag}: R moved by {achieved:.5%} for a step of {step:.3%}")
+    simulator.send(alter + f"{trise:.8g}")
+    params["trise"] = trise
+    return params
+
+
+def simulate(directory, tag, vectors, columns, step, stop_rule, devices):
+    """One run from zero: pauses once a window, stops, writes the wave,
+    window and parameter files."""
     resistor, capacitor = devices
     simulator = Simulator(directory, tag)
     try:
-        # a short run gives R*C of the instances, which sets the window
-        values = simulator.send(
-            f"tran 1n 20n 0 {MAX_STEP} uic",
-            f"let rdc = @n.xtop.xbridge.{resistor}.nr1[r_dc]",
-            f"let cap = @c.xtop.xbridge.{capacitor}.c1[capacitance]",
-            "echo @@rdc $&rdc", "echo @@cap $&cap", "echo @@vdd $&avdd_value", "echo @@dvdd $&dvdd",
-            "destroy all", "reset")
-        params = {key: simulator.number(values, key) for key in ("rdc", "cap", "vdd", "dvdd")}
+        params = transducer_parameters(simulator, resistor, capacitor)
+        if step:
+            params = step_transducer(simulator, resistor, capacitor, step, params)
         rc = params["rdc"] * params["cap"]
         if not rc > 0:
             raise fm.MeasureError(f"run {tag}: R*C is not positive")
 
         pause = fm.WINDOW * rc
-        limit = T_ENABLE + START_ALLOWANCE + envelopes * CF_OVER_C * rc
+        limit = T_ENABLE + START_ALLOWANCE + SETTLE_ALLOWANCE
         target = T_ENABLE + pause
-        if envelopes == 0:
-            limit = T_ENABLE + START_ALLOWANCE + pause + COST_SLICE
         command = f"tran 2n {limit:.6g} 0 {MAX_STEP} uic"
         stop = None
         after_hold = None
+        check = fm.LockCheck(False, None, None, False)
         while True:
             values = simulator.send(f"stop when time > {target:.6g}", command,
-                                    "let tnow = time[length(time)-1]", "echo @@now $&tnow")
-            # ngspice echoes the time to a few digits and may pause a step early
-            now = simulator.number(values, "now")
+                                    "let tnow = time[length(time)-1]", "print tnow")
+            # ngspice may pause a step early
+            now = simulator.number(values, "tnow")
             slack = 0.01 * pause
             if now < min(target, limit) - slack:
                 raise fm.MeasureError(f"run {tag} stopped at {now:.4g} s before {target:.4g} s; see lock_{tag}.log")
@@ -241,16 +261,12 @@ def simulate(directory, tag, vectors, columns, envelopes, early_stop, devices):
             check = fm.lock_check(time, waves[0], waves[1], waves[2] - waves[3], params["vdd"], T_ENABLE)
             simulator.log.write(f"@@check {now:.6g} {check}\n")
             if check.hold_end is not None and stop is None:
-                stop = min(limit, check.hold_end + envelopes * CF_OVER_C * rc)
                 after_hold = (now, simulator.cpu_seconds())
-                if envelopes == 0:
-                    stop = min(limit, now + COST_SLICE)
-            if early_stop and check.locked:
+                stop = now + COST_SLICE if stop_rule == "cost" else check.hold_end + SETTLE_ALLOWANCE
+                stop = min(stop, limit)
+            if (stop_rule == "locked" and check.locked) or (stop_rule == "settled" and check.settled):
                 break
-            if stop is None:
-                target = min(now + pause, limit)
-            else:
-                target = min(now + pause, stop) if early_stop else stop
+            target = min(now + pause, stop if stop is not None else limit)
             command = "resume"
             simulator.send("delete all")
 
@@ -262,7 +278,11 @@ def simulate(directory, tag, vectors, columns, envelopes, early_stop, devices):
             handle.write("\n".join(columns) + "\n")
         with open(os.path.join(directory, f"fll_params_{tag}.txt"), "w") as handle:
             handle.write(f"vdd = {params['vdd']}\ndvdd = {params['dvdd']}\nr_dc = {params['rdc']}\n"
-                         f"cap = {params['cap']}\nt_enable = {T_ENABLE}\nt_stop = {now}\n")
+                         f"cap = {params['cap']}\ntrise = {params.get('trise', 0.0)}\n"
+                         f"t_enable = {T_ENABLE}\nt_stop = {now}\n")
+            if stop_rule in ("locked", "settled"):
+                settled = check.locked if stop_rule == "locked" else check.settled
+                handle.write(f"stopped_{stop_rule} = {1 if settled else 0}\n")
             if after_hold is not None:
                 handle.write(f"time_after_hold = {after_hold[0]}\ncpu_after_hold = {after_hold[1]}\n"
                              f"cpu_end = {cpu_end}\n")
@@ -299,6 +319,8 @@ def run_all(directory, runs):
 # FIGURES
 
 def read_run(directory, tag):
+    """Parameters and figures of one run; writes its period window by window
+    after HOLD to fll_windows_TAG.txt."""
     params = fm.read_params(os.path.join(directory, f"fll_params_{tag}.txt"))
     with open(os.path.join(directory, f"fll_columns_{tag}.txt")) as handle:
         columns = handle.read().split()
@@ -306,17 +328,36 @@ def read_run(directory, tag):
     if time[-1] < params["t_stop"] * (1 - 1e-3):
         raise fm.MeasureError(f"run {tag} ends at {time[-1]:.4g} s before its stop time {params['t_stop']:.4g} s")
     waves = dict(zip(columns, waves))
-    return params, fm.run_figures(time, waves, params)
+    figures = fm.run_figures(time, waves, params)
+    table = fm.window_table(time, waves["clock"], waves["hold"], params["vdd"], params["t_enable"])
+    hold_end = params["t_enable"] + figures["hold_us"] * 1e-6
+    final = table[-1][1]
+    with open(os.path.join(directory, f"fll_windows_{tag}.txt"), "w") as handle:
+        handle.write("# time after HOLD (us), period (ns), against the last window (ppm)\n")
+        for end, period in table:
+            handle.write(f"{(end - hold_end) * 1e6:.3f} {period * 1e9:.5f} {(period / final - 1) * 1e6:.1f}\n")
+    return params, figures
 
 
 def mode_figures(mode, runs):
-    """The first run's figures, with the step between the two runs where the mode has two."""
+    """The first run's figures, with the step between the two runs where the
+    mode has two, whether each run stopped on its rule, and the simulated time
+    of all runs."""
+    settings = MODES[mode]
     params_a, figures = runs["a"]
     figures = dict(figures)
     figures["cost_s_per_us"] = fm.simulation_cost(params_a)
-    if mode in ("rstep", "supply"):
+    rule = settings["stop"]
+    for tag, (params, _) in runs.items():
+        if rule in ("locked", "settled"):
+            key = f"stopped_{rule}"
+            if key not in params:
+                raise fm.MeasureError(f"run {tag} has no {key} record")
+            figures[f"{rule}_{tag}"] = int(params[key])
+    figures["simulated_us"] = sum(params["t_stop"] for params, _ in runs.values()) * 1e6
+    if settings["step"]:
         params_b, figures_b = runs["b"]
-        figures.update(fm.step_figures(params_a, figures, params_b, figures_b, mode))
+        figures.update(fm.step_figures(params_a, figures, params_b, figures_b, settings["step"]))
     return figures
 
 
@@ -335,11 +376,11 @@ def main(argv=None):
             with open(netlist) as handle:
                 devices = bridge_devices(handle.read())
             runs = []
-            for tag, rscale, offset in settings["runs"]:
-                text, vectors, columns = lock_deck(header, netlist, tag, rscale, offset)
+            for tag, step, offset in settings["runs"]:
+                text, vectors, columns = lock_deck(header, netlist, tag, offset)
                 with open(os.path.join(directory, f"lock_{tag}.sp"), "w") as handle:
                     handle.write(text)
-                runs.append((tag, vectors, columns, settings["envelopes"], settings["early_stop"], devices))
+                runs.append((tag, vectors, columns, step, settings["stop"], devices))
             run_all(directory, runs)
         runs = {tag: read_run(directory, tag) for tag, _, _ in settings["runs"]}
         figures = mode_figures(args.mode, runs)
