@@ -33,12 +33,17 @@ supply: extracted
 
 # DRAWN CORE
 # bridge and gm_cell into build/gds, from the kit's PCells
+# The kit's PCell library writes its preprocessed modules under a fixed name
+# in the temporary folder, so two builds at once (the layout faults) need a
+# folder each.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # doc/core_layout.png from the drawn core
 picture: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic's netlists of the drawn cells, with identical parallel fingers merged
 # for the loop benches (tools/merge_parallel.py)

@@ -20,7 +20,7 @@ Every bench at every crossing is
 
 The figures come from two rounds:
 
-- bridge_ceff, gm_ac and loop_cap ran on the circuits of e6bf5ca, two at a time (build/crossings/blocks). loop_cap has been redesigned since, with the smaller filter and the zero, and was not rerun.
+- bridge_ceff, gm_ac and loop_cap ran on the circuits of e6bf5ca, two at a time (build/crossings/blocks). loop_cap has been redesigned since, with the smaller filter and the zero, and was rerun once for precharge and zero_tracking (see loop_cap below). bridge_ceff and gm_ac were not rerun on the drawn cells of this revision.
 - bias_start, vco, level_down and clock_gen were rerun one bench at a time with `signoff sim benches/crossings.toml BENCH --corner ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs -j 1` on the working tree that follows 517977c, with the R·C HOLD timer in clock_gen, the rhigh VSTART replica in bias, and loop_cap in place of the 600 pF stand-in on VCTRL in the vco and level_down benches (build/timing/x_vco, x_ld, x_ld2 and x_clock_gen). The cells that these runs read had these md5sums:
 
 | File | md5sum |
@@ -38,7 +38,7 @@ The figures come from two rounds:
 | bias_start | bias_startup | held at every crossing |
 | bridge_ceff | switched_cap, shunt_cap | held at every crossing |
 | gm_ac | gm_dc_gain | held at every crossing |
-| loop_cap | precharge, disabled_vlpf, follower_current | held at every crossing (first loop filter) |
+| loop_cap | precharge, disabled_vlpf, follower_current, zero_tracking | held at every crossing (precharge and zero_tracking on the filter with the zero, the others on the first loop filter) |
 | vco | vco_f0_control, vstart_accuracy | vco_f0_control held. vstart_accuracy missed at all five, from −15.3 to +18.6 % |
 | level_down | phase_spacing | held at four crossings. At ff_cold_low the run now goes through at the 1 ns step and misses with 33.2 % |
 | clock_gen | hold_time, hold_restart, nonoverlap | held at four crossings, with HOLD 16.5 to 25.7 us against 15 to 35 us. At ff_cold_low the bench stopped with "timestep too small" at 16.7 us. A copy of the deck with reltol = 1e-4 ran through there and held every row |
@@ -90,7 +90,14 @@ Figures outside a binding row are in bold in the tables. Rows marked "tt only" b
 
 ### loop_cap
 
-These are the figures of the first loop filter (about 600 pF at VLPF).
+The loop filter with the zero (cells/loop_cap.sp with md5sum 099490cca914a5a27112314c03fb7523) was run once at every crossing with `signoff sim benches/crossings.toml loop_cap` (build/signoff/crossings.sim.loop_cap, where only the last corner's folder is kept). It held precharge and the zero's match to the bridge pole:
+
+| Figure | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
+|---|---|---|---|---|---|---|---|
+| precharge_us | precharge | at most 15 us | 4.75 | 4.29 | 4.76 | 4.99 | 3.95 |
+| tau_ratio | zero_tracking | 0.95 to 1.05 | 1.0108 | 0.9993 | 1.0041 | 0.9962 | 1.0057 |
+
+The precharge stays at least 11.5 us shorter than the shortest HOLD at a crossing (16.55 us at ss_res_bcs). The figures below are those of the first loop filter (about 600 pF at VLPF), on e6bf5ca.
 
 | Figure | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
 |---|---|---|---|---|---|---|---|

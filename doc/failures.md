@@ -19,9 +19,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   - The drawn core: Magic writes every finger as a device (41 MOS for the bridge against 15), so the loop benches take the extracted netlists with identical parallel fingers merged (tools/merge_parallel.py), 20 and 41 MOS.
   The cost tracks the PSP device count times the iterations, and no change that keeps the circuit gets near half of it. The R step, which needs six envelopes after HOLD in two runs, therefore stays outside CI.
 - **Mismatch samples slow every loop run in CI.** With the four mismatch samples in CI beside the three locks (commit f3b1ef9), seven whole-loop runs shared the eight cores with the block benches, and each ran at 20 to 25 s of one core a simulated microsecond against 12 to 18 s with three. A lock of the extracted core at ss_cold before CI (build/manual/ext_ss) was still drifting 0.15% a window 125 us after enable, and earlier samples with VSTART 10 to 14% off took up to 198 us to lock, so at that rate both would have passed the benches' 55-minute limit; the CI run was stopped after 20 minutes. The samples run as `make mismatch` outside CI.
+- **The loop settled on the bridge pole.** With an integrating gm-C filter the closed loop was underdamped and settled with the R·Cf envelope (35 / 47 / 22 us at tt / ss_cold / ff_hot), so the locks ended 163 / 174 / 83 us after enable and the R step and mismatch samples did not fit CI. loop_cap now carries a zero on that pole (R_z of rhigh in series with 151 pF of hv PMOS), and a run settles with about 10 to 14 us.
+- **R step on the extracted bridge.** The extracted transducer has a fixed drawn length, and an `alter` of its length mid-run has no effect. The second run raises R through the transducer's temperature offset instead. ngspice's `reset` drops every `alter`, so the bench applies the offset again after each reset, and it reads R back through `print`, since `echo` of a vector gives only five digits.
+- **The R step does not settle to 0.002% in CI's time.** The second run starts from VSTART, which is set for R, so it closes about 1.5% off its own lock and decays with about 10 us at tt and 14 us at ff_hot. In the runs before CI the window-to-window change was still 0.002 to 0.02% when the run ended 56 us after HOLD, and the measured step was within 0.5% of its value (0.9968 to 1.0049%). The limit stays at 56 us because of the simulated-time budget.
+- **A slow tail on VB.** At ff_hot VB rose 4.5 mV over the first 40 us after HOLD, because the precharge divider holds it a little below the Rref divider's own value, and VB then relaxes through the 1.5 MOhm divider and CB. VA follows it, and the period moved 0.06% in that time. Not mended.
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
 
 ## bridge
+
+- **Precharge divider on while disabled.** With EN low, clock_gen forces HOLD high, and the precharge divider drew 17.5 / 14.6 / 20.9 uA at tt / ss_cold / ff_hot from AVDD. XMPREN, driven by ENB, sits in series with XMPRE, and the disabled current is now 0.012 / 0.0014 / 0.055 uA (schematic).
 
 - **The bridge starts far from balance.** VA and VB start from AVSS and charge through R and the 1.5 MOhm divider, so after a 20 us HOLD VA was at 1.0 V against 1.65 V and VB short of its value too. The loop then spent several R*Cf envelopes walking the bridge to balance, with the period drifting by 0.2 to 0.8% a window at every corner. The bridge now ties VA and VB to a stiff AVDD/2 divider during HOLD (16 uA while HOLD is high), so the loop starts within a few mV of balance.
 
@@ -42,10 +48,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## loop_cap
 
+- **Slow precharge with the zero.** With the follower on the capacitor node below R_z, VLPF trailed it by R_z·C2 (2.4 us at ss_cold), and the precharge took 10.4 us there. A small switch across R_z, closed during HOLD, brings it to 4.6 us. Since HOLD is forced high while EN is low, the same switch also discharges the capacitor node with XMDIS.
+- **Disabled deck stopped during the ramp.** With a 10 ns maximum step, the fll_top deck with EN low stopped on a NaN 0.22 us in at tt. It keeps the 1 ns cap of the loop benches.
+- **Fault run gave no figure.** With the discharge-gate fault, the precharge measure never fired, so the run gave no value instead of a miss. The measure now starts at −1, is listed in may_fail, and a missing value counts as the whole window.
+
 - **Slow precharge.** The follower's small input pair (w=20u l=2u) left the last few hundred millivolts to a time constant of about 5 us, 19.1 us at ss_cold. A w=100u l=1u pair brings it to 7.4 us with the same tail.
 - **Precharge measure blind to a stuck VLPF.** The first bench measured the first crossing of VLPF near VSTART, which passed a VLPF that overshot or never arrived. It now takes the last crossing of the 5 mV band and counts an error left at the end of HOLD as the whole window.
 
 ## gm_cell
+
+- **Stale load in gm_ac.** gm was computed from the slope into a fixed 0.6 nF, which no longer matched the 151 pF of the new loop filter, so gm read 3.6 times high. gm_ac now reads the load current through a 0 V ammeter.
 
 - **Pair starved of headroom.** A unit diode for the PMOS cascode gate left 0.1 V across the pair. A w=0.5u l=8u diode from the tail gives 0.17 to 0.24 V.
 - **Unchopped mirror offset.** The weak-inversion NMOS mirror gave 1.85 mV (1 sigma) of input offset that the input chopper does not remove, about 0.7% of period at 3 sigma. A mirror chopper at the NMOS cascode sources cut the residual to 0.015 to 0.026 mV.
@@ -65,7 +77,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **VSTART read high in the vco bench.** 1 pF on VCTRL against a VSTART node of several MOhm let the ring start pull VSTART about 2 mV off. The bench now has 600 pF there, as CLPF.
 - **f0 reference 0.66% off.** The vco bench's reference capacitor was 18.2 um square against the bridge's 18.26 um.
 - **VSTART aimed at the wrong corner.** Shortening VSTART's rppd from 4000 to 3920 um moved the tt start from 0.6% fast to 0.5% slow against the locked period, but the lock at tt still stopped at 147 us, and at ss_cold, where the envelope is 47 us, the start error grew to about 1.5% and the CI lock of that commit was still drifting 0.35% a window 125 us after enable. XRV went back to 4000 um, which starts ss_cold within 0.5% of its lock.
-- **Still open: VSTART spread with mismatch.** In four mismatch samples at tt the ring at VSTART was −13.9 to +10.7% off R·C when HOLD fell, against ±5% without mismatch, and the locks took 68 to 198 us. The VSTART replica is one 1/4 um device and an rppd against the VCO's own input device and degeneration resistor, so their local mismatch reaches VSTART directly. Larger or common-centroid replica devices would cut it.
+- **VSTART spread with mismatch.** In four mismatch samples at tt (e9dcc61) the ring at VSTART was −13.9 to +10.7% off R·C when HOLD fell, and the locks took 68 to 198 us. The replica was rebuilt (see VSTART and the HOLD timer below).
 
 ## clock_gen
 
@@ -94,11 +106,24 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **`klayout -zz -r` exits 0 on an error.** It catches SystemExit, so a failed build left no GDS and no error. layout/core.py reports the error and leaves through os._exit(1).
 - **Bench lost its Cf subcircuit.** The extracted bridge has no bridge_cf and renumbers its devices, so bridge_ceff takes R and C from kit copies of the same size and measures Cf on a copy of XCF.
 - **CT routed through the channel.** The first floor plan ran CT through the routing channel, 11.5 fF and C_eff 2.32% over C. A local CT line brings it to 7.2 fF and 1.49%.
-- **Still open: switched parasitic over budget.** On the extracted bridge C_eff is 1.49 / 1.37 / 1.61% over C at tt / ss_cold / ff_hot against the 1% row and the 4 fF budget. Magic gives the bare cap_cmim's top plate 3.6 fF (2.4 fF to substrate and 1.2 fF of plate fringe), the TopVia1 landing 0.7 fF, the four gate terminals about 0.5 fF each and the CT line 0.8 fF. Even with no wiring the error would be about 0.9%, and over 1% at ff_hot.
+- **Chopper edges into the bridge.** The router put G1 next to CK and G2 next to CKN, and unbalanced clock stubs crossed the gate tracks (G1 to CK 4.15 fF against 1.32 fF to CKN). The input chopper rectified the edges into −5.95 / +5.95 nA into INP / INN at tt, which moved the locked period by −1.5 to −2%. G1 and G2 now have tracks of their own above the AVDD track, the clocks run at the bottom of the channel and are stretched over the gate nodes' span, and the current is about 0.02 nA.
+- **gm_inject measured nothing at first.** Values computed after `op` live in the op plot and are not seen after `tran`, so every measure failed. R·C is kept in a string variable, as in bridge_ceff.
+- **Switched parasitic over budget on Magic's netlist.** C_eff is 1.45 / 1.33 / 1.56% over C at tt / ss_cold / ff_hot against the 1% row. Where CT's 7.0 fF goes, from Magic runs with parts of the net cut: the bare cap_cmim 3.71 fF, the TopMetal1 strap, pad and via stack 0.56 fF, the four transmission gate terminals about 1.8 fF and the Metal4 line about 0.9 fF. Two attempts on the physical part:
+  - The pad at the CT line's height, no riser, a shorter strap: 7.21 to 7.00 fF, 1.487 to 1.446% at tt. Kept.
+  - The CT line on Metal2 without via stacks: 7.12 fF, 1.467%, worse because Metal2 sits closer to the substrate. Dropped.
+  A lone cap_cmim of the same size gives its top plate 2.52 fF to substrate, TopMetal1 edge fringe of 35.8 aF/um, although the Metal5 bottom plate lies under it and 0.91 um beyond; over a Metal5 plate 8 um wider it still gets 19.9 aF/um, which the bottom plate would shield. It also gives 1.19 fF of fringe from the plate edge to the bottom plate, which the kit's model already holds in its 40 aF/um perimeter term. Without those two terms C_eff is 0.71 / 0.67 / 0.75%. switched_cap stays pending as a tool finding, and switched_cap_physical stands in.
+- **Two layout builds at once.** With two layout faults, signoff built both patched copies at the same time, and one build failed: the kit's PCell library writes each preprocessed module to a fixed name in the temporary folder (bondpad_code_pre.py) and removes it after loading, so the other build found it gone. `make layout` now gives KLayout a temporary folder of its own.
 - **Finger count in the loop.** Magic writes each finger as its own device (bridge 41 MOS against 15, gm_cell 53 against 39), and every device is one more PSP evaluation a Newton iteration. The loop benches take the extracted netlist with identical parallel devices merged into one with m (tools/merge_parallel.py), 20 and 41 MOS.
+
+## VSTART and the HOLD timer
+
+- **VSTART with mismatch.** The replica's PMOS mirror and its single 1/4 um device spread VSTART by 57 mV peak to peak over four samples. The replica is now four separate units of the VCO's V-to-I device on a current that a 39 MOhm rhigh sets from AVDD, and its own spread is 6 mV. The ring at VSTART still spreads −7.5 to +9.9% in four samples of the loop at tt, which we read as the VCO's own 0.3/4 um mirror diodes (about ±30 mV of VCTRL at f0, not traced). Not mended.
+- **HOLD fell at release at ss_cold.** With equal comparator inputs, cmp sat low while vref and the tail current were still rising when READY rose, so HOLD fell 0.08 us later and latched. XKA is now twice XKB, so cmp starts high, and XDL is weaker.
+- **level_down bench driven from VSTART.** At ss_cold the ring then ran 2% slow and the phase spacing read 25.18% against 24.77% at f0. The deck keeps VCTRL for f0 at the CI corners.
 
 ## Crossings
 
-- **VSTART off at the crossings.** The ring at VSTART is 11 to 33% off 1/(R·C) at the crossings (doc/crossings.md), against 1% at the CI corners. The replica's VGS and PTAT drop on rppd follow the VCTRL at f0 only along the CI corners, where temperature, supply and the passives move together; at a crossing the needed VCTRL moves by 70 to 90 mV and VSTART by 7 to 37 mV. Not mended.
-- **level_down stops at ff_cold_low.** The level_down bench stops 1.5 us after EN with a rejected Newton iterate while a ring edge, a tap stage and a level_down channel switch together. It runs through at 0.5 ns, with 32.5% phase spacing. Not mended.
-- **HOLD timer spread.** The trip point (AVDD − 2·|VSG|) and the rppd PTAT current cancel only along the CI corners; over the crossings HOLD spans 21.3 to 53.9 us. Not mended.
+- **VSTART off at the crossings.** The first replica's VGS and PTAT drop on rppd followed the VCTRL at f0 only along the CI corners, and the ring at VSTART was 11 to 33% off at the crossings. The rhigh replica follows the VCO's degeneration over the resistor corners and AVDD, and the crossings now give −15.3 to +18.6%. What is left at ff_res_wcs and ss_res_bcs is the cap_cmim corner, about 10% in frequency, which a DC replica cannot follow. Not mended.
+- **level_down at ff_cold_low.** The bench used to stop 1.5 us after EN at the 1 ns step. With loop_cap on VCTRL it runs through, and misses phase_spacing with 33.2% (the ring's own spread is 37.9%). Not mended.
+- **HOLD timer spread.** The first timer's trip point (AVDD − 2·|VSG|) and its rppd PTAT current cancelled only along the CI corners, and HOLD spanned 21.3 to 53.9 us over the crossings. The timer now compares the cap_cmim ramp with eight units of the same current through an rppd, so its time is set by the cap_cmim and the rppd, and HOLD spans 16.5 to 25.7 us.
+- **clock_gen at ff_cold_low.** With the taps running during HOLD, a tap-stage Newton runaway stops the clock_gen bench at 16.7 us. It runs through at reltol = 1e-4, which is not adopted because it moves the recorded clock_gen current and the loop benches keep the default tolerances. Not mended.
