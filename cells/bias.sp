@@ -38,21 +38,34 @@ XMROP READY READYB AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u
 XMRON READY READYB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * VSTART REPLICA
-* Four units of the VCO input device (XMVI) on a current that rhigh sets from
-* AVDD, above a drop on rhigh and rppd. The rhigh ratio follows the VCO
+* Sixteen units of the VCO input device (XMVI) on a current that rhigh sets
+* from AVDD, above a drop on rhigh and rppd. The rhigh ratio follows the VCO
 * degeneration over the resistor corners and temperature, the current follows
 * the ring's swing with AVDD, and no mirror of the reference enters. Sizes are
 * fitted to the VCTRL at f0 of the vco bench at the CI corners and crossings.
 * The units are separate instances, since copies made with m share one
-* mismatch draw.
+* mismatch draw. At a quarter of this current VSTART took over 10 us to rise
+* after EN behind the follower's input gate, and the precharge waited on it.
 XMVEN VR1 ENB AVDD AVDD sg13_hv_pmos w=1u l=0.4u  ; off while EN is low
-XRV1 VR1 VSTART AVSS rhigh w=0.5u l=12000u  ; about 39 MOhm, 63 nA at tt
+XRV1 VR1 VSTART AVSS rhigh w=0.5u l=3000u  ; about 9.7 MOhm, 250 nA at tt
 XMVN1 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
 XMVN2 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
 XMVN3 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
 XMVN4 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
-XRV2 VS VQ AVSS rppd w=0.5u l=500u  ; rppd share sets the drop at the bcs and wcs corners
-XRV3 VQ AVSS AVSS rhigh w=0.5u l=1100u
+XMVN5 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN6 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN7 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN8 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN9 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN10 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN11 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN12 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN13 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN14 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN15 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XMVN16 VSTART VSTART VS AVSS sg13_hv_nmos w=1u l=4u
+XRV2 VS VQ AVSS rppd w=0.5u l=125u  ; rppd share sets the drop at the bcs and wcs corners
+XRV3 VQ AVSS AVSS rhigh w=0.5u l=275u
 
 * WIRE LOADS
 * about 10 um of route at 0.1 fF/um on each inner net

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9) and in the review of the revised plan (G1 to G5). Where a row names CI, it is the clean-clone run of commit da80d05 recorded in the README. Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F rows come from runs of the first cut, and G rows from arithmetic on the revised plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml at the corner given, and the figures quoted come from the runs recorded in the README; "not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9), in the review of the revised plan (G1 to G5), in the review of the drawn core and the loop in CI (H1 to H7) and in the review of the revised loop plan (J1 to J5). Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F and H rows come from runs, and G and J rows from arithmetic and small loop models on the plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml or signoff/core.toml at the corner given. Rows R1 to G5 quote the clean-clone CI run of da80d05 where they name CI, and rows H1 to J5 the clean-clone CI run of @COMMIT@, both recorded in the README; figures of R1 to G5 that the later loop changed are left as they were measured then. "Not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - R3
      - About 25 000 SC periods of fll_top at about 1 s each would take CI over 30 minutes on 8 cores.
      - serious
-     - The lock bench stops once three windows after HOLD agree (see G3), the bridge and CLPF are precharged during HOLD so the loop starts near balance, and the R step and the four mismatch samples run as make targets.
+     - The lock bench stops each run once three windows after HOLD agree (see H5), the bridge and the filter's capacitor node are precharged during HOLD so the loop starts near balance, and the loop filter's zero (H3) lets a run settle in about 10 us instead of the R·Cf envelope.
      - README bench costs and CI time: the loop costs 10 to 15 s of one core a simulated microsecond, and the lock ends 110 to 150 us after enable, 25 to 33 minutes a corner in CI.
    * - R4
      - EN tied high while AVDD ramps. A start count reset only by EN can power up at its terminal count and never assert HOLD.
@@ -51,7 +51,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The rhigh local spread against a nominal R·C adds 0.6 to 0.8% to the worst mismatch sample.
      - moderate
      - R·C is taken from the same instances in the same run (r_dc of the transducer and the capacitance of C), and R is 2 um wide.
-     - `make mismatch`, four samples of the lock at tt, kept out of CI for its cost: period error +0.219 to +0.374% (README).
+     - The mismatch bench in CI, four samples of the lock at tt on the extracted core, each against R·C of its own instances: @MM@ (README).
    * - R9
      - No run carries PH[8:0] into the counter, so level_down driving the synchronisers at 1.08 V is never shown.
      - moderate
@@ -86,11 +86,11 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The whole loop stops with "timestep too small" about 1 us after enable at tt, so no loop row is measured.
      - serious
      - Every loop run uses gear and a 1 ns maximum step from an AVDD ramp and EN, every net carries a wire load, and the clock_gen latches regenerate slowly. Locks at all three corners now run through; one run with chgtol = 1e-13 still stopped on a NaN 113 us in (doc/failures.md), so the bench keeps the default tolerances.
-     - lock bench at every corner in CI on the schematic core, and four mismatch samples at tt by `make mismatch` (README).
+     - lock bench at every corner in CI on the extracted core, and the four mismatch samples at tt in CI (README).
    * - F2
      - The loop costs 14 to 15 s of one core a simulated microsecond, seven times the plan.
      - serious
-     - clock_gen went from 168 to 97 MOS and level_down from 54 to 45, parallel units are single instances with m, and the drawn core's fingers are merged back into single instances for the loop. The lock bench stops at lock, VA, VB and VLPF are precharged during HOLD, and the R step and supply runs are make targets. A 20 us slice after HOLD at tt costs 15.9 s a microsecond with eight runs sharing the machine (4.1 Newton iterations a time point, 85% of the time in device load). Three attempts to cut it are recorded in doc/failures.md (tolerances, vco dummies as cap_cmim, merged fingers); the 6 s target is not met. The lock fits CI; the mismatch samples slowed every loop run to 20 to 25 s a microsecond beside it, and they and the R step run outside CI.
+     - clock_gen went from 168 to 97 MOS and level_down from 54 to 45, parallel units are single instances with m, and the drawn core's fingers are merged back into single instances for the loop. The lock bench stops each run once locked or settled, VA, VB and the filter's capacitor node are precharged during HOLD, and the loop filter's zero shortens every run (H3). A 20 us slice after HOLD at tt cost 15.9 s a microsecond on e6bf5ca with eight runs sharing the machine (4.1 Newton iterations a time point, 85% of the time in device load). Three attempts to cut it are recorded in doc/failures.md (tolerances, vco dummies as cap_cmim, merged fingers); the 6 s target is not met. The loop runs in CI are budgeted in simulated microseconds (J1).
      - README bench costs and CI time.
    * - F3
      - clock_gen draws 2.19 uA against 1.5 uA, stops at ff_hot, and its start counter toggles for ever.
@@ -140,12 +140,12 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - G3
      - The settling envelope is R·Cf, not 1.15/ωc, so stop times from the old rule leave 0.064% in the R step at ss_cold.
      - serious
-     - The lock bench measures in windows of 32 SC periods from R·C of the instances and stops a lock once three windows after HOLD agree within 0.03%; the R step runs two locks side by side for six envelopes of 70 SC periods after HOLD.
-     - lock bench in CI at every corner; `make rstep` (README).
+     - The envelope rule was replaced when the loop filter got its zero (H3). The lock bench measures in windows of 16 SC periods (H5, J5), and the R step runs two locks side by side that stop once settled to 0.002% or 56 us after HOLD.
+     - lock bench in CI at every corner (README).
    * - G4
      - The CPU plan did not close: about 258 core-minutes of loop transients against a 60-minute CI.
      - serious
-     - The lock in CI stops at lock and has a time limit that keeps CI within an hour; the mismatch samples, the R step and the supply run are make targets, because the cost stays near 15 s a microsecond.
+     - The loop filter's zero (H3), a HOLD of about 20 us and windows of 16 SC periods shorten every loop run, so the lock, the R step and the four mismatch samples run in CI within the benches' time limits; the supply run is a make target.
      - README bench costs and CI time.
    * - G5
      - The lock bench always starts the timer from 0 V, so a timer that powers up expired is never exercised.

@@ -38,6 +38,7 @@ def waves_for(time, clock, hold_end=20e-6, avdd_current=-2e-6, dvdd_current=-1e-
         "hold": hold,
         "vlpf_error": vlpf_error if vlpf_error is not None else np.zeros_like(time),
         "bridge_error": np.full_like(time, imbalance),
+        "vb": np.where(time > 50e-6, 1.651, 1.649),
     }
 
 
@@ -69,6 +70,12 @@ def test_rising_edges_are_rising():
     edges = fm.rising_edges(time, clock, VDD / 2)
     assert edges[0] == pytest.approx(1e-9, abs=1e-12)
     assert edges[1] - edges[0] == pytest.approx(400e-9, abs=1e-12)
+
+
+def test_vb_is_taken_over_the_last_window():
+    # VB steps from 1.649 to 1.651 V at 50 us, long before the last window
+    _, figures = run([500e-9] * 200)
+    assert figures["vb_mv"] == pytest.approx(1651, abs=1e-6)
 
 
 def test_power_sign_follows_supply_convention():

@@ -164,8 +164,8 @@ def reversals(periods, threshold=SETTLE_DRIFT):
 
 def run_figures(time, waves, params, window=WINDOW):
     """Figures of one lock run from enable: waves holds clock, avdd_current,
-    dvdd_current, hold, vlpf_error (VLPF - VSTART), bridge_error (VA - VB) and
-    current_BLOCK, the current into the supply pin of each block."""
+    dvdd_current, hold, vlpf_error (VLPF - VSTART), bridge_error (VA - VB), vb
+    and current_BLOCK, the current into the supply pin of each block."""
     vdd = params["vdd"]
     rc = params["r_dc"] * params["cap"]
     if rc <= 0:
@@ -193,6 +193,7 @@ def run_figures(time, waves, params, window=WINDOW):
         "period_error_pct": (period / rc - 1) * 100,
         "drift_pct": drift * 100,
         "va_minus_vb_mv": imbalance * 1e3,
+        "vb_mv": average_over(time, waves["vb"], begin, end) * 1e3,
         "analog_power_uw": -average_over(time, waves["avdd_current"], begin, end) * vdd * 1e6,
         "dvdd_power_uw": -average_over(time, waves["dvdd_current"], begin, end) * params["dvdd"] * 1e6,
         "hold_us": (hold_end - params["t_enable"]) * 1e6,

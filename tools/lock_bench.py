@@ -37,6 +37,7 @@ WAVES = {
     "hold": "v(xtop.hold)",
     "vlpf_error": "vlpf_error",
     "bridge_error": "bridge_error",
+    "vb": "v(xtop.vb)",
 }
 CHECK_WAVES = ["v(xtop.phi2)", "v(xtop.hold)", "v(xtop.va)", "v(xtop.vb)"]
 

@@ -118,6 +118,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## VSTART and the HOLD timer
 
 - **VSTART with mismatch.** The replica's PMOS mirror and its single 1/4 um device spread VSTART by 57 mV peak to peak over four samples. The replica is now four separate units of the VCO's V-to-I device on a current that a 39 MOhm rhigh sets from AVDD, and its own spread is 6 mV. The ring at VSTART still spreads −7.5 to +9.9% in four samples of the loop at tt, which we read as the VCO's own 0.3/4 um mirror diodes (about ±30 mV of VCTRL at f0, not traced). Not mended.
+- **VSTART slow to rise after EN.** With four replica units on 63 nA, VSTART rose for over 10 us after EN behind the follower's input gate, and the follower followed it. In the CI run of ae7c627 the precharge took 10.8 / 14.1 / 7.4 us at tt / ss_cold / ff_hot, follower_current read 46 uA at ss_cold against 50 uA (VCAP crossed VSTART/2 while VSTART was still rising), and the ring was still 8.9% slow at ss_cold when HOLD fell. The replica now has sixteen units on 250 nA with every resistor a quarter as long, which moves VSTART by less than 0.1 mV at tt and ss_cold and by 1.1 mV at ff_hot (vstart_accuracy −1.39% there against −1.09%), and brings the precharge to 3.0 / 3.6 / 2.5 us (loop_cap bench, schematic), for 0.6 uW more at tt.
 - **HOLD fell at release at ss_cold.** With equal comparator inputs, cmp sat low while vref and the tail current were still rising when READY rose, so HOLD fell 0.08 us later and latched. XKA is now twice XKB, so cmp starts high, and XDL is weaker.
 - **level_down bench driven from VSTART.** At ss_cold the ring then ran 2% slow and the phase spacing read 25.18% against 24.77% at f0. The deck keeps VCTRL for f0 at the CI corners.
 
