@@ -25,11 +25,13 @@ The figures come from two rounds:
 
 | File | md5sum |
 |---|---|
-| cells/bias.sp | 346d4ff300d66f6728e8a8b64c7f851e |
+| cells/bias.sp | 346d4ff300d66f6728e8a8b64c7f851e (four replica units on 63 nA) |
 | cells/clock_gen.sp | 122b5957c0b333f700757f349b97be99 (two comments edited since) |
 | cells/vco.sp | e9bc7408945ccdde9cffb86b3518c88f |
 | cells/level_down.sp | 156ef119a430f04972ae6eadeb7a0d6a |
 | cells/loop_cap.sp | 099490cca914a5a27112314c03fb7523 |
+
+Since these runs the VSTART replica in cells/bias.sp was scaled to sixteen units on four times the current, with every resistor a quarter as long, so that VSTART rises faster after EN. At the CI corners that moved VSTART by 0.03 / 0.05 / 1.1 mV (tt / ss_cold / ff_hot) in the vco bench. The crossings were not rerun on the scaled replica.
 
 ## Summary
 

@@ -21,7 +21,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Mismatch samples slow every loop run in CI.** With the four mismatch samples in CI beside the three locks (commit f3b1ef9), seven whole-loop runs shared the eight cores with the block benches, and each ran at 20 to 25 s of one core a simulated microsecond against 12 to 18 s with three. A lock of the extracted core at ss_cold before CI (build/manual/ext_ss) was still drifting 0.15% a window 125 us after enable, and earlier samples with VSTART 10 to 14% off took up to 198 us to lock, so at that rate both would have passed the benches' 55-minute limit; the CI run was stopped after 20 minutes. The samples run as `make mismatch` outside CI.
 - **The loop settled on the bridge pole.** With an integrating gm-C filter the closed loop was underdamped and settled with the R·Cf envelope (35 / 47 / 22 us at tt / ss_cold / ff_hot), so the locks ended 163 / 174 / 83 us after enable and the R step and mismatch samples did not fit CI. loop_cap now carries a zero on that pole (R_z of rhigh in series with 151 pF of hv PMOS), and a run settles with about 10 to 14 us.
 - **R step on the extracted bridge.** The extracted transducer has a fixed drawn length, and an `alter` of its length mid-run has no effect. The second run raises R through the transducer's temperature offset instead. ngspice's `reset` drops every `alter`, so the bench applies the offset again after each reset, and it reads R back through `print`, since `echo` of a vector gives only five digits.
-- **The R step does not settle to 0.002% in CI's time.** The second run starts from VSTART, which is set for R, so it closes about 1.5% off its own lock and decays with about 10 us at tt and 14 us at ff_hot. In the runs before CI the window-to-window change was still 0.002 to 0.02% when the run ended 56 us after HOLD, and the measured step was within 0.5% of its value (0.9968 to 1.0049%). The limit stays at 56 us because of the simulated-time budget.
+- **The R step does not settle to 0.002% in CI's time.** The second run starts from VSTART, which is set for R, so it closes about 1.5% off its own lock and decays with about 10 us at tt and 14 us at ff_hot. In the CI run of b0c6618 the window-to-window change of the first runs was still 0.01 to 0.03% when the runs ended 56 us after HOLD, and the step read 0.985 / 1.006 / 0.995% at tt / ss_cold / ff_hot; at tt it moved between 0.974 and 1.016% over the last three windows (doc/lock_windows.md). The rows hold, but the step is known to about 2% of itself, not to the 0.5% a settled run would give. The limit stays at 56 us because of the simulated-time budget, which is already over (pending loop_sim_budget).
 - **A slow tail on VB.** At ff_hot VB rose 4.5 mV over the first 40 us after HOLD, because the precharge divider holds it a little below the Rref divider's own value, and VB then relaxes through the 1.5 MOhm divider and CB. VA follows it, and the period moved 0.06% in that time. Not mended.
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
 
