@@ -129,7 +129,8 @@ def bridge_devices(netlist_text):
 
 # RUNNING NGSPICE
 # Each run is one single-thread ngspice in pipe mode, so the transient can be
-# paused, looked at and resumed. A command batch ends with an echo of a marker.
+# paused, looked at and resumed. A command batch ends with an echo of a marker,
+# and values come back through print.
 
 CHILDREN = []
 PRINTED = re.compile(r"^(\w+) = (\S+)$")  # a scalar from ngspice's print, numdgt digits
@@ -146,7 +147,7 @@ class Simulator:
         CHILDREN.append(self.process)
 
     def send(self, *commands):
-        """Runs the commands and returns the '@@ key value' lines they echo."""
+        """Runs the commands and returns the scalars they print."""
         values = {}
         try:
             for command in commands + ("echo @@end",):
@@ -160,9 +161,6 @@ class Simulator:
             if text == "@@end":
                 self.log.flush()
                 return values
-            if text.startswith("@@"):
-                key, _, value = text[2:].partition(" ")
-                values[key] = value.strip()
             match = PRINTED.match(text)
             if match:
                 values[match.group(1)] = match.group(2)
