@@ -185,7 +185,7 @@ The wall times are read from the run folders' file times. The loop runs took 62 
 
 The loop cost tracks the PSP device count times the Newton iterations. doc/failures.md records the three attempts to bring it down toward the plan's 6 s a simulated microsecond.
 
-CI record: `.ci/run` in a clean clone of b0c6618 took 23.8 minutes of wall time on 8 cores, with 149 core-minutes (user and system time of its children, which `.ci/run` prints at its end). The whole-loop runs simulated 727 us in all, against the planned 600 us (pending row loop_sim_budget). A second clean-clone run of 291a3aa, which changes only README.md, doc/ and the reasons in signoff/pending, ended SIGNOFF OPEN for both configurations with the same figures to the last digit, in 22.7 minutes and 140 core-minutes. A machine with fewer cores takes longer in proportion to the core-minutes.
+CI record: `.ci/run` in a clean clone of b0c6618 took 23.8 minutes of wall time on 8 cores, with 149 core-minutes (user and system time of its children, which `.ci/run` prints at its end). The whole-loop runs simulated 727 us in all, against the planned 600 us (pending row loop_sim_budget). A second clean-clone run of 291a3aa, which changes only README.md, doc/ and the reasons in signoff/pending, ended SIGNOFF OPEN for both configurations with the same figures to the last digit, in 22.7 minutes and 140 core-minutes, and so did a third of c36788c, whose only code change drops an unused parse in tools/lock_bench.py (21.8 minutes, 137 core-minutes). A machine with fewer cores takes longer in proportion to the core-minutes.
 
 ## Files
 
