@@ -60,8 +60,19 @@ XRPREB PRE AVSS AVSS rppd w=0.5u l=64.18u b=2
 * minimum gates, about 15 kOhm on at mid-rail; VA settles in about 2 us
 XTGAN VA HOLD PRE AVSS sg13_hv_nmos w=0.3u l=0.45u
 XTGAP VA HOLDB PRE AVDD sg13_hv_pmos w=0.3u l=0.4u
-XTGBN VB HOLD PRE AVSS sg13_hv_nmos w=0.3u l=0.45u
-XTGBP VB HOLDB PRE AVDD sg13_hv_pmos w=0.3u l=0.4u
+XTGBN VB HOLD PREB AVSS sg13_hv_nmos w=0.3u l=0.45u
+XTGBP VB HOLDB PREB AVDD sg13_hv_pmos w=0.3u l=0.4u
+
+* VB PRECHARGE
+* VA takes the SC cell's excess current from PRE while the ring runs off its
+* lock, which pulled VB 7.6 mV low at tt, and VB then relaxed through Rref and
+* CB with 15 us after HOLD. VB has its own unloaded divider, twice PRE's
+* resistance, and its two switches are XMSWB scaled by the current ratio (15)
+* and doubled for the series pair, so PREB and VB sit at the same fraction.
+XMPREBN PEB ENB AVDD AVDD sg13_hv_pmos w=60u l=0.4u ng=6
+XMPREB TOPPB HOLDB PEB AVDD sg13_hv_pmos w=60u l=0.4u ng=6
+XRPREBT TOPPB PREB AVSS rppd w=0.5u l=64.18u b=5  ; 200 kOhm, 390u with five bends
+XRPREBB PREB AVSS AVSS rppd w=0.5u l=64.18u b=5
 
 .ends
 

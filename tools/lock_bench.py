@@ -18,7 +18,7 @@ FIXTURE = os.path.join(ROOT, "benches", "loop_fixture.sp")
 
 T_ENABLE = 2e-6          # EN edge in the fixture
 START_ALLOWANCE = 60e-6  # bias start and HOLD, the longest allowed
-SETTLE_ALLOWANCE = 56e-6 # after HOLD, about 5.5/wc of the loop
+SETTLE_ALLOWANCE = 40e-6 # after HOLD, about ten times 1/wc of the loop (3 to 4 us)
 R_STEP = 0.01            # transducer step of the second run
 TRISE_GUESS = -4.35      # kelvin of the transducer's own temperature, about +1% of R
 STEP_TOLERANCE = 1e-4    # the second run's R within 1.01 +- 0.0001 of the first
