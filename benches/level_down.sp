@@ -69,8 +69,9 @@ XFF7 ph7 dvdd 0 counter_load
 XFF8 ph8 dvdd 0 counter_load
 
 .save v(dvdd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) i(VDV)
-* a step above 1 ns lets a Newton iterate of the ring run away at ff_hot, as in the loop
-.tran 2n 4.6u 0 1n
+* a step above 0.5 ns lets a Newton iterate of the ring run away (at ff_hot with 2 ns,
+* and at tt with 1 ns since the loop filter was halved)
+.tran 2n 4.6u 0 0.5n
 .control
 run
 

@@ -22,7 +22,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The loop settled on the bridge pole.** With an integrating gm-C filter the closed loop was underdamped and settled with the R·Cf envelope (35 / 47 / 22 us at tt / ss_cold / ff_hot), so the locks ended 163 / 174 / 83 us after enable and the R step and mismatch samples did not fit CI. loop_cap now carries a zero on that pole (R_z of rhigh in series with 151 pF of hv PMOS), and a run settles with about 10 to 14 us.
 - **R step on the extracted bridge.** The extracted transducer has a fixed drawn length, and an `alter` of its length mid-run has no effect. The second run raises R through the transducer's temperature offset instead. ngspice's `reset` drops every `alter`, so the bench applies the offset again after each reset, and it reads R back through `print`, since `echo` of a vector gives only five digits.
 - **The R step does not settle to 0.002% in CI's time.** The second run starts from VSTART, which is set for R, so it closes about 1.5% off its own lock and decays with about 10 us at tt and 14 us at ff_hot. In the CI run of b0c6618 the window-to-window change of the first runs was still 0.01 to 0.03% when the runs ended 56 us after HOLD, and the step read 0.985 / 1.006 / 0.995% at tt / ss_cold / ff_hot; at tt it moved between 0.974 and 1.016% over the last three windows (doc/lock_windows.md). The rows hold, but the step is known to about 2% of itself, not to the 0.5% a settled run would give. The limit stays at 56 us because of the simulated-time budget, which is already over (pending loop_sim_budget).
-- **A slow tail on VB.** At ff_hot VB rose 4.5 mV over the first 40 us after HOLD, because the precharge divider holds it a little below the Rref divider's own value, and VB then relaxes through the 1.5 MOhm divider and CB. VA follows it, and the period moved 0.06% in that time. Not mended.
+- **A slow tail on VB.** In the CI run of b0c6618 VB rose 7.6 / 1.8 / 8.6 mV at tt / ss_cold / ff_hot over the 50 us after HOLD, with about 15 us, and the period followed it (0.9% at tt). During HOLD the ring runs off its lock, so VA draws the SC cell's excess current from the shared precharge node, which pulled PRE, and VB with it, 7.6 mV below the Rref divider's own value at tt. Once HOLD fell VB relaxed through Rref and CB, a mode outside the loop that the loop can only follow, and it was the slowest part of every run. Two trials, each a lock at tt, ss_cold and ff_hot (signoff sim benches/loop.toml lock on copies of the tree at 3101a9b):
+  - CB cut from 10 to 2 pF (3 us against the divider) removed the tail, but VB then took a 5 mV kick when HOLD fell at ss_cold, the gm cell turned it into a 36 mV step on VLPF, and the period overshot by 0.2%. Not adopted.
+  - VB precharged from a divider of its own (PREB, 2 x 200 kOhm of rppd with switches scaled from XMSWB by the current ratio), which nothing loads. PREB sits 0.042 / 0.042 / 0.045 mV below VB's own value (operating points of the bridge alone), so VB starts right, and CB keeps its 10 pF. Adopted.
+  What is left: VA still starts a few mV below VB, and while VA − VB is away from zero the input chopper's switched gate capacitance pulls VB by up to 3 mV, which relaxes with the same 15 us. That tail is about 0.03% of the period 40 us after HOLD.
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
 
 ## bridge
@@ -41,6 +44,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Bench ring too fast.** With no route load on the ring nodes the bench ring ran at 2.74 MHz instead of 2 MHz. The bench now carries fll_top's route on each node and sets VCTRL for f0 at each corner.
 
 - **Outputs stuck low.** The first channel raised its trip with a diode-connected NMOS under the input device, but the internal node could then never fall below that diode's VGS (0.73 V at tt), which the DVDD inverter reads as high. The channel now uses an NMOS follower (Y = IN - VGS, clipped at DVDD) and two DVDD inverters, which trips with the input near 1.4 V.
+
+- **level_down bench stopped at tt.** With the halved loop filter on VCTRL, the level_down bench stopped with "timestep too small" 1.44 us in at tt (CI run of eaac805), a runaway Newton iterate of the ring like the one that earlier stopped it at ff_hot with a 2 ns step. The bench now keeps a 0.5 ns maximum step, which costs about twice the time; dvdd_current moved from 1.22 to 1.21 uA at tt.
 
 ## bias
 
