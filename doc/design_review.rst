@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9), in the review of the revised plan (G1 to G5), in the review of the drawn core and the loop in CI (H1 to H7) and in the review of the revised loop plan (J1 to J5). Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F and H rows come from runs, and G and J rows from arithmetic and small loop models on the plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml or signoff/core.toml at the corner given. Rows R1 to G5 quote the clean-clone CI run of da80d05 where they name CI, and rows H1 to J5 the clean-clone CI run of b0c6618, both recorded in the README; figures of R1 to G5 that the later loop changed are left as they were measured then. "Not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9), in the review of the revised plan (G1 to G5), in the review of the drawn core and the loop in CI (H1 to H7) and in the review of the revised loop plan (J1 to J5). Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F and H rows come from runs, and G and J rows from arithmetic and small loop models on the plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml or signoff/core.toml at the corner given. Rows R1 to G5 quote the clean-clone CI run of da80d05 where they name CI, except R8 and G3, which quote the current loop, and rows H1 to J5 the clean-clone CI run of a2a8b63, whose figures the README records; figures of R1 to G5 that the later loop changed are left as they were measured then. "Not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The rhigh local spread against a nominal R·C adds 0.6 to 0.8% to the worst mismatch sample.
      - moderate
      - R·C is taken from the same instances in the same run (r_dc of the transducer and the capacitance of C), and R is 2 um wide.
-     - The mismatch bench in CI, four samples of the lock at tt on the extracted core, each against R·C of its own instances: period error +1.214 to +1.341% in CI (README).
+     - The mismatch bench in CI, four samples of the lock at tt on the extracted core, each against R·C of its own instances: period error +1.340 to +1.424% in the CI run of a2a8b63 (README).
    * - R9
      - No run carries PH[8:0] into the counter, so level_down driving the synchronisers at 1.08 V is never shown.
      - moderate
@@ -140,7 +140,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - G3
      - The settling envelope is R·Cf, not 1.15/ωc, so stop times from the old rule leave 0.064% in the R step at ss_cold.
      - serious
-     - The envelope rule was replaced when the loop filter got its zero (H3). The lock bench measures in windows of 16 SC periods (H5, J5), and the R step runs two locks side by side that stop once settled to 0.002% or 56 us after HOLD.
+     - The envelope rule was replaced when the loop filter got its zero (H3). The lock bench measures in windows of 16 SC periods (H5, J5), and the R step runs two locks side by side that stop once settled to 0.002% or 40 us after HOLD.
      - lock bench in CI at every corner (README).
    * - G4
      - The CPU plan did not close: about 258 core-minutes of loop transients against a 60-minute CI.
@@ -156,26 +156,26 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - The drawn gm_cell coupled the chopper clocks unevenly into the pair gates (G1 to CK 4.15 fF, to CKN 1.32 fF; G2 to CKN 4.70 fF, to CK 0.70 fF), and the input chopper rectified the edges into about ±6 nA into VA and VB, which moved the locked period by −1.5 to −2%.
      - serious
      - The gm_cell is drawn with its own tracks for G1 and G2 and the AVDD track under them as a shield; the chopper clocks take the bottom tracks and are stretched over the gate nodes' span, so each gate sees a clock and its complement equally. Extracted couplings after the change: G1 to CK, CKN, CKB, CKBN 0.330, 0.243, 0.369, 0.288 fF; G2 0.313, 0.317, 0.369, 0.367 fF; nothing to OI. On the drawn cell before the change gm_inject read −5.95 / +5.95 nA into INP / INN at tt.
-     - Own row chopper_injection in signoff/core.toml (benches/gm_inject.sp, at most 0.5 nA at every corner): 0.019 / 0.009 / 0.050 nA into the worse input at tt / ss_cold / ff_hot in CI. Planted fault tests/faults/gm_cell_no_shield.patch (gate tracks and shield left out) reads 1.47 to 4.81 nA and is caught. The lock on the extracted core at every corner in CI: VB sits within 0.5 mV of the schematic lock of the same circuits at every corner (1648.65 / 1499.21 / 1798.79 mV against 1648.98 / 1499.26 / 1799.24 mV, README), against 5.9 and 15.4 mV low at ss_cold and ff_hot with the first drawing.
+     - Own row chopper_injection in signoff/core.toml (benches/gm_inject.sp, at most 0.5 nA at every corner): 0.019 / 0.009 / 0.050 nA into the worse input at tt / ss_cold / ff_hot in CI. Planted fault tests/faults/gm_cell_no_shield.patch (gate tracks and shield left out) reads 1.47 to 4.81 nA and is caught. The lock on the extracted core at every corner in CI: VB sits within 0.7 mV of the schematic lock of the same circuits at every corner (1648.72 / 1498.74 / 1798.80 mV against 1649.27 / 1499.36 / 1799.36 mV, README), against 5.9 and 15.4 mV low at ss_cold and ff_hot with the first drawing.
    * - H2
-     - On the drawn bridge C_eff is 1.45 to 1.56% over C against the own 1% row. 3.6 fF of CT is the bare cap_cmim top plate as Magic extracts it.
+     - On the drawn bridge C_eff was 1.45 to 1.56% over C against the own 1% row (CI run of b0c6618). 3.6 fF of CT is the bare cap_cmim top plate as Magic extracts it.
      - serious
      - A lone cap_cmim of the bridge's size, extracted by Magic, gives its top plate 2.52 fF to substrate, TopMetal1 edge fringe of 35.8 aF/um although the Metal5 bottom plate lies under the whole plate and 0.91 um beyond it, and 1.19 fF of fringe to the bottom plate, which the kit's cap_cmim model already holds in its perimeter term. Both are read as not physical, so switched_cap stands in signoff/pending with a reason that starts with 'tool:'. The physical part was cut in two recorded layout attempts (7.21 to 7.00 fF on CT, 1.487 to 1.446% at tt; a Metal2 CT line gave 1.467% and was dropped), and what is left (1.97 fF to AVSS, the transmission gate terminals and the line) gives about 0.7%.
-     - switched_cap_physical (signoff/tsense.toml, tools/plate_correction.py, benches/bridge_ceff_physical.py): C_eff of the extracted bridge less the two plate terms of a lone probe extracted in the same build, 0.712 / 0.671 / 0.746% in CI. switched_cap itself, unmet and pending: 1.446 / 1.332 / 1.562% in CI.
+     - switched_cap_physical (signoff/tsense.toml, tools/plate_correction.py, benches/bridge_ceff_physical.py): C_eff of the extracted bridge less the two plate terms of a lone probe extracted in the same build, 0.745 / 0.701 / 0.783% in CI. switched_cap itself, unmet and pending: 1.479 / 1.362 / 1.599% in CI, with the bridge that carries VB's own precharge divider.
    * - H3
      - With an integrating gm-C the closed loop is underdamped and settles with the R·Cf envelope (35 / 47 / 22 us), so every loop run paid five to six envelopes and the R step and mismatch samples did not fit CI.
      - serious
-     - loop_cap puts a zero at the bridge pole: CLPF of 17 hv PMOS units (151 / 146 / 156 pF at tt / ss_cold / ff_hot, no cmim), R_z of rhigh 2 um wide (118 / 164 / 73 kOhm) and C2 of 15 pF across both; R_z·CLPF is within 0.6% of R·Cf/2 at every corner (row zero_tracking). The follower drives the capacitor node, and a switch across R_z is closed during HOLD.
-     - loop_cap bench, row zero_tracking (tau ratio 1.0009 / 1.0054 / 0.9967). The lock bench in CI: lock time 46.2 / 43.1 / 42.9 us from EN (96 / 98 / 49 us before), and the R step of both runs read 0.985 / 1.006 / 0.995% when they stopped 56 us after HOLD, without settling to 0.002% (doc/lock_windows.md). The period window by window after HOLD at tt is in doc/lock_windows.md; the lock bench prints period_reversals, the turns of that sequence, 0 at every corner. The model's loop_phase_margin is not built yet.
+     - loop_cap puts a zero at the bridge pole: CLPF of 8 hv PMOS units (71.3 / 68.9 / 73.6 pF at tt / ss_cold / ff_hot, no cmim), R_z of rhigh 2 um wide (251 / 350 / 155 kOhm) and C2 of 7.5 pF across both; R_z·CLPF is within 1.2% of R·Cf/2 at every corner (row zero_tracking). The follower drives the capacitor node, and a switch across R_z is closed during HOLD. The first sizing (151 pF, 118 kOhm, 15 pF) settled with 7 to 14 us, and VB's 15 us relaxation after HOLD lay under it; VB now has a precharge divider of its own, and the filter was halved for a loop about twice as fast (doc/failures.md).
+     - loop_cap bench, row zero_tracking (tau ratio 1.0065 / 1.0111 / 1.0018). The lock bench in CI: lock time 26.2 / 27.0 / 15.4 us from EN (96 / 98 / 49 us before the zero, 46 / 43 / 43 us with the first sizing), and the R step read 1.016 / 0.996 / 1.014% when the runs stopped 40 us after HOLD, without settling to 0.002%. The period window by window after HOLD at tt is in doc/lock_windows.md, where the error falls by about 20 times a window of 8 us; the lock bench prints period_reversals, the turns of that sequence, 1 / 0 / 1 (one overshoot of 0.007% at tt, one dip of 0.05% at ff_hot). The model's loop_phase_margin is not built yet.
    * - H4
      - VSTART spread −13.9 to +10.7% with mismatch and 11 to 33% at the crossings.
      - moderate
      - The VSTART replica is sixteen separate units of the VCO's V-to-I device on a current that an rhigh sets from AVDD, above a drop on rppd and rhigh, so it follows the VCO's degeneration over the resistor corners and AVDD and no mirror of the reference enters. The replica's own spread fell from 57 to 6 mV peak to peak over four samples (vco bench, four-unit version). The VCO's own mismatch (about ±30 mV of VCTRL at f0) is left and stands in signoff/pending (vstart_mismatch), and so do the crossings (crossing_vstart).
-     - vco bench row vstart_accuracy at every corner; the mismatch samples in CI print hold_freq_error_pct, +5.88, +3.32, +2.80 and −8.01% in CI; crossings in doc/crossings.md.
+     - vco bench row vstart_accuracy at every corner; the mismatch samples in CI print hold_freq_error_pct, −7.58, +10.34, −0.91 and +6.47% in CI; crossings in doc/crossings.md.
    * - H5
      - Three windows of 32 SC periods after lock cost 40% of each lock.
      - moderate
-     - The lock bench works on windows of 16 SC periods (two chopper periods) with the same drift and balance tests (tools/fll_measure.py, lock_check), and a run of the R step stops once its period has also held within 0.002% for two windows, or 56 us after HOLD.
+     - The lock bench works on windows of 16 SC periods (two chopper periods) with the same drift and balance tests (tools/fll_measure.py, lock_check), and a run of the R step stops once its period has also held within 0.002% for two windows, or 40 us after HOLD.
      - Unit tests of lock_check with a known exponential decay in both directions (tests/test_fll_measure.py); the lock and mismatch benches in CI.
    * - H6
      - CI time depends on the machine by nearly two to one.
@@ -186,21 +186,21 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - period_accuracy was judged on the schematic core.
      - moderate
      - signoff/tsense.toml takes the extracted and merged bridge and gm_cell for every bench, so the lock, the R step and the mismatch samples run on the drawn core in CI.
-     - lock and mismatch benches in CI: period error +1.306 / +1.186 / +1.455%, R step 0.985 / 1.006 / 0.995%, mismatch samples +1.214 to +1.341%.
+     - lock and mismatch benches in CI: period error +1.348 / +1.239 / +1.499%, R step 1.016 / 0.996 / 1.014%, mismatch samples +1.340 to +1.424%.
    * - J1
      - About 1000 simulated microseconds of loop runs would not fit CI.
      - serious
-     - HOLD is about 20 us after READY, the lock and the R step run side by side and stop once settled or 56 us after HOLD, and the mismatch samples stop at lock.
-     - README: the loop benches simulated 727 us in CI (locks and R steps 439 us, mismatch samples 287 us), which stands in signoff/pending (loop_sim_budget) in CI, against 600 us.
+     - HOLD is about 20 us after READY, the lock and the R step run side by side and stop once settled or 40 us after HOLD, and the mismatch samples stop at lock or at the same limit. The halved loop filter and VB's own precharge divider let every run lock within about 25 us of HOLD.
+     - README: the loop benches simulated 559 us in CI (locks and R steps 343 us, mismatch samples 215 us), against 600 us; 727 us in the CI run of b0c6618 with the first filter sizing.
    * - J2
      - With EN low, HOLD is forced high and the bridge's precharge divider drew 17.9 uA at tt.
      - serious
-     - A PMOS on the bridge's ENB (XMPREN) sits in series with XMPRE, so the divider is off while EN is low.
-     - Own row disabled_current (benches/disabled.sp, fll_top with EN low, AVDD current from a transient, at most 0.5 uA at every corner): 0.012 / 0.001 / 0.053 uA in CI. Planted fault tests/faults/loop_cap_bias_gate.patch (the follower bias gate on HOLD) reads 1.1 to 1.4 mA and is caught.
+     - A PMOS on the bridge's ENB (XMPREN) sits in series with XMPRE, so the divider is off while EN is low, and VB's own precharge divider has the same pair (XMPREBN, XMPREB).
+     - Own row disabled_current (benches/disabled.sp, fll_top with EN low, AVDD current from a transient, at most 0.5 uA at every corner): 0.012 / 0.001 / 0.054 uA in CI. Planted fault tests/faults/loop_cap_bias_gate.patch (the follower bias gate on HOLD) reads 1.1 to 1.4 mA and is caught.
    * - J3
      - The period-error budget did not close with the drawn bridge's switched parasitic.
      - serious
-     - See H2: what is left of CT after the non-physical plate terms gives about 0.7%, and the lock on the extracted core, which carries Magic's whole CT, sits at +1.31 / +1.19 / +1.46% in CI, with the mismatch samples at +1.21 to +1.34%.
+     - See H2: what is left of CT after the non-physical plate terms gives about 0.7%, and the lock on the extracted core, which carries Magic's whole CT, sits at +1.35 / +1.24 / +1.50% in CI, with the mismatch samples at +1.34 to +1.42%.
      - bridge_ceff on the drawn bridge, mismatch samples on the extracted core in CI.
    * - J4
      - A cmim share in CLPF would move against the MOS over the cap corners and leave a τWhB tail.

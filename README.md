@@ -17,9 +17,9 @@ curio-bridge is a resistor-based temperature-to-digital front end for IHP SG13G2
                                                                      └─► PH[8:0] to the counter
 ```
 
-Each block is one hand-written SPICE subcircuit in cells/, and cells/fll_top.sp joins them. Devices on AVDD are sg13_hv only, and resistors and capacitors are the kit's. PH1 of the SC cell is the time both taps are high and PH2 the time both are low, so each gap is two stage delays (2·T/18). HOLD comes from a timer whose time is set by a cap_cmim and an rppd (about 21 us after READY at tt), and it is forced while READY is low. During HOLD a follower precharges the filter's capacitor node to VSTART, which a replica of the VCO's V-to-I device sets near the VCTRL that gives f0 = 1/(R·C), so the ring starts near the locked period. A switched 200 kOhm divider holds VA and VB at AVDD/2 during HOLD, so the loop closes with the bridge near balance, and it is off while EN is low. Note that PH[k] at the level-down output is the complement of ring node P[k].
+Each block is one hand-written SPICE subcircuit in cells/, and cells/fll_top.sp joins them. Devices on AVDD are sg13_hv only, and resistors and capacitors are the kit's. PH1 of the SC cell is the time both taps are high and PH2 the time both are low, so each gap is two stage delays (2·T/18). HOLD comes from a timer whose time is set by a cap_cmim and an rppd (about 21 us after READY at tt), and it is forced while READY is low. During HOLD a follower precharges the filter's capacitor node to VSTART, which a replica of the VCO's V-to-I device sets near the VCTRL that gives f0 = 1/(R·C), so the ring starts near the locked period. During HOLD a switched 200 kOhm divider holds VA at AVDD/2, and a second divider of 400 kOhm that nothing else loads holds VB at the Rref divider's own value, so the loop closes with the bridge near balance. Both dividers are off while EN is low. Note that PH[k] at the level-down output is the complement of ring node P[k].
 
-The loop filter is CLPF (151 pF of hv PMOS at tt) in series with R_z (118 kOhm of rhigh), with C2 (15 pF) across both. R_z follows R and CLPF follows Cf over the corners, because both pairs are the same kind of device, so the zero stays on the bridge pole and the loop gain is close to ωc/s with ωc near 100 krad/s. A lock or an R step then settles with about 10 us instead of the R·Cf envelope of 22 to 47 us.
+The loop filter is CLPF (71 pF of hv PMOS at tt) in series with R_z (251 kOhm of rhigh), with C2 (7.5 pF) across both. R_z follows R and CLPF follows Cf over the corners, because both pairs are the same kind of device, so the zero stays on the bridge pole and the loop gain is close to ωc/s. A lock or an R step then settles with about 3 us at tt instead of the R·Cf envelope of 22 to 47 us.
 
 The core (bridge and gm_cell) is drawn by layout/core.py from the kit's PCells, extracted, and checked on its own in signoff/core.toml. Every bench of signoff/tsense.toml, the whole-loop runs too, takes its extracted netlists. loop_cap, vco, clock_gen, bias and level_down stay schematic, with estimated wire loads.
 
@@ -27,37 +27,37 @@ The core (bridge and gm_cell) is drawn by layout/core.py from the kit's PCells, 
 
 ## Status
 
-Every block is a transistor circuit, simulated at tt, ss_cold and ff_hot. In CI the whole loop, with the drawn core extracted, locks from enable at all three corners, and the lock bench runs a second lock with R raised by 1% beside each one, so period_accuracy, r_step, function_typical, function_corners and analog_power are measured in CI, and so are the four mismatch samples of period_mismatch. The model, the counter and the Cf/C sweep are not built yet. Every row that this leaves open is listed, with its reason, in signoff/pending, which CI prints.
+Every block is a transistor circuit, simulated at tt, ss_cold and ff_hot. In CI the whole loop, with the drawn core extracted, locks from enable at all three corners, and the lock bench runs a second lock with R raised by 1% beside each one, so period_accuracy, r_step, function_typical, function_corners and analog_power are measured in CI, and so are the four mismatch samples of period_mismatch. The whole-loop runs of CI simulate 559 us in all, within the 600 us of the plan. The model, the counter and the Cf/C sweep are not built yet. Every row that this leaves open is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of commit b0c6618, with an empty HOME and a read-only shared/ beside it. That run ended SIGNOFF OPEN for both configurations after 23.8 minutes on 8 cores and 149 core-minutes. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs). Level says which netlist the bench simulated: the drawn bridge and gm_cell extracted (with the other blocks schematic, with estimated wire loads), or schematic throughout.
+The figures come from `.ci/run` in a clean clone of commit a2a8b63, with an empty HOME and a read-only shared/ beside it. That run ended SIGNOFF OPEN for both configurations after 23.1 minutes on 8 cores and 137 core-minutes. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs). Level says which netlist the bench simulated: the drawn bridge and gm_cell extracted (with the other blocks schematic, with estimated wire loads), or schematic throughout.
 
 | Row | Limit | Level | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_typical: the whole circuit locks from enable | locked | extracted core | 1 | | | met |
 | function_corners: locks and balances the bridge | locked | extracted core | 1 | 1 | 1 | met |
-| analog_power: AVDD power while locked | at most 26 uW | extracted core | 20.82 | | | met |
-| period_accuracy: locked period against R·C, before trim | −2 to 2 % | extracted core | +1.306 | +1.186 | +1.455 | met |
-| r_step: period step for a 1% R step | 0.97 to 1.03 % | extracted core | 0.9850 | 1.0065 | 0.9948 | met, with the runs not settled to 0.002% (Loop dynamics) |
-| period_mismatch: locked period with mismatch, 4 samples | −2 to 2 % | extracted core | +1.214 to +1.341 | | | met |
+| analog_power: AVDD power while locked | at most 26 uW | extracted core | 20.83 | | | met |
+| period_accuracy: locked period against R·C, before trim | −2 to 2 % | extracted core | +1.348 | +1.239 | +1.499 | met |
+| r_step: period step for a 1% R step | 0.97 to 1.03 % | extracted core | 1.0160 | 0.9960 | 1.0143 | met, with the runs not settled to 0.002% (Loop dynamics) |
+| period_mismatch: locked period with mismatch, 4 samples | −2 to 2 % | extracted core | +1.340 to +1.424 | | | met |
 | gm_dc_gain: gm cell DC gain, choppers held | at least 70 dB | extracted gm_cell | 91.86 | 92.38 | 87.13 | met (both configurations) |
-| chopper_injection: DC current into the worse gm input | at most 0.5 nA | extracted gm_cell (core.toml) | 0.019 | 0.009 | 0.050 | met (own row) |
-| switched_cap: C_eff against C | −1 to 1 % | extracted bridge | 1.446 | 1.332 | 1.562 | pending, tool: (own row) |
-| switched_cap_physical: the same, less the cap_cmim plate terms | −1 to 1 % | extracted bridge, corrected | 0.712 | 0.671 | 0.746 | met (own row, stands in) |
+| chopper_injection: DC current into the worse gm input | at most 0.5 nA | extracted gm_cell (core.toml) | 0.019 | 0.010 | 0.050 | met (own row) |
+| switched_cap: C_eff against C | −1 to 1 % | extracted bridge | 1.479 | 1.362 | 1.599 | pending, tool: (own row) |
+| switched_cap_physical: the same, less the cap_cmim plate terms | −1 to 1 % | extracted bridge, corrected | 0.745 | 0.701 | 0.783 | met (own row, stands in) |
 | shunt_cap: Cf/C, smallest over VA 1.2 to 2.1 V | at least 60 | kit copies of the bridge devices | 69.1 | 60.8 | 79.1 | met (own row) |
-| disabled_current: fll_top AVDD current with EN low | at most 0.5 uA | extracted core | 0.012 | 0.001 | 0.053 | met (own row) |
-| zero_tracking: R_z·CLPF over R·Cf/2 | 0.95 to 1.05 | schematic | 1.0009 | 1.0054 | 0.9967 | met (own row) |
-| precharge: VLPF within 5 mV of VSTART after EN, HOLD asserted | at most 15 us | schematic | 3.00 | 3.61 | 2.54 | met (own row) |
-| follower_current: HOLD follower into the filter | at least 50 uA | schematic | 555 | 91 | 1109 | met (own row) |
-| disabled_vlpf: VLPF at enable after a start at AVDD | at most 50 mV | schematic | 0.020 | 0.007 | 0.117 | met (own row) |
+| disabled_current: fll_top AVDD current with EN low | at most 0.5 uA | extracted core | 0.012 | 0.001 | 0.054 | met (own row) |
+| zero_tracking: R_z·CLPF over R·Cf/2 | 0.95 to 1.05 | schematic | 1.0065 | 1.0111 | 1.0018 | met (own row) |
+| precharge: VLPF within 5 mV of VSTART after EN, HOLD asserted | at most 15 us | schematic | 2.34 | 2.84 | 2.01 | met (own row) |
+| follower_current: HOLD follower into the filter | at least 50 uA | schematic | 851 | 396 | 1249 | met (own row) |
+| disabled_vlpf: VLPF at enable after a start at AVDD | at most 50 mV | schematic | 0.000 | 0.000 | 0.001 | met (own row) |
 | bias_startup: bias start from EN and from an AVDD ramp | at most 50 us | schematic | 5.79 | 7.21 | 4.78 | met |
 | transducer_choice: rhigh TC over rppd TC | at least 1 | kit models | 12.1 | 12.1 | 12.1 | met (own row) |
 | vco_f0_control: VCTRL at f0 = 1/(R·C) | 0.6 to 1.4 V | schematic | 0.854 | 0.899 | 0.813 | met (own row) |
 | vco_current: VCO current at f0 | at most 1.3 uA, tt | schematic | 1.12 | | | met (own row) |
-| vstart_accuracy: ring frequency at VSTART against 1/(R·C) | −5 to 5 % | schematic | +2.46 | −2.05 | −1.39 | met (own row) |
-| phase_spacing: 18 level-down transitions against T/18 | at most 25 % | schematic | 22.2 | 24.7 | 15.5 | met (own row) |
-| dvdd_current: level_down DVDD current at f0 | at most 2 uA, tt | schematic | 1.22 | | | met (own row) |
+| vstart_accuracy: ring frequency at VSTART against 1/(R·C) | −5 to 5 % | schematic | +2.47 | −2.04 | −1.39 | met (own row) |
+| phase_spacing: 18 level-down transitions against T/18 | at most 25 % | schematic | 22.5 | 24.9 | 15.2 | met (own row) |
+| dvdd_current: level_down DVDD current at f0 | at most 2 uA, tt | schematic | 1.21 | | | met (own row) |
 | hold_time: HOLD after READY | 15 to 35 us | schematic | 20.7 | 25.1 | 16.9 | met (own row) |
 | hold_restart: HOLD after EN low and high again | 15 to 35 us | schematic | 20.5 | 24.7 | 16.8 | met (own row) |
 | hold_ramp: HOLD after a 10 us AVDD ramp with EN high | 15 to 35 us, tt and ss_cold | schematic | 20.9 | 25.0 | | met (own row) |
@@ -69,19 +69,19 @@ The locks in that run, with the drawn core:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| period against R·C (ns) | 509.75 / 503.18 | 778.45 / 769.33 | 284.07 / 280.00 |
-| VA − VB over the last window (mV) | −1.79 | +0.52 | −0.47 |
-| VB (mV), extracted core / schematic core | 1648.65 / 1648.98 | 1499.21 / 1499.26 | 1798.79 / 1799.24 |
-| AVDD / DVDD power (uW) | 20.82 / 1.47 | 12.11 / 0.56 | 41.11 / 4.01 |
+| period against R·C (ns) | 509.96 / 503.18 | 778.86 / 769.33 | 284.19 / 280.00 |
+| VA − VB over the last window (mV) | −1.07 | +0.39 | −0.12 |
+| VB (mV), extracted core / schematic core | 1648.72 / 1649.27 | 1498.74 / 1499.36 | 1798.80 / 1799.36 |
+| AVDD / DVDD power (uW) | 20.83 / 1.47 | 12.12 / 0.56 | 41.26 / 4.01 |
 | HOLD fell after EN (us) | 14.9 | 18.8 | 12.0 |
 | ring against 1/(R·C) when HOLD fell (%) | +2.85 | −1.71 | −0.91 |
-| lock time from EN (us) | 46.2 | 43.1 | 42.9 |
-| runs stopped at (us from EN, both runs) | 70.9 | 74.8 | 68.0 |
-| CPU of one core a simulated microsecond after HOLD (s) | 8.1 | 7.1 | 10.1 |
+| lock time from EN (us) | 26.2 | 27.0 | 15.4 |
+| simulated, both runs (us) | 113.8 | 121.7 | 108.0 |
+| CPU of one core a simulated microsecond after HOLD (s) | 9.3 | 8.1 | 11.2 |
 
-The schematic-core column of VB comes from the same lock bench with `--schematic` on the circuits of b0c6618 before CI (build/signoff/tsense.sim.lock in a copy of the tree), where the period errors were −0.069 / −0.061 / −0.008%. VB on the extracted core is within 0.5 mV of it at every corner, so the drawn gm_cell no longer moves the bridge (−5.9 and −15.4 mV at ss_cold and ff_hot with the first drawing), and what is left of the period error on the extracted core is C_eff of the extracted bridge (+1.45 / +1.33 / +1.56%).
+The schematic-core column of VB comes from the same lock bench with `--schematic` on the circuits of a2a8b63 (`signoff sim signoff/tsense.toml lock --schematic` in a copy of the tree, outside CI), where the period errors were −0.063 / −0.073 / −0.005% and the R step 0.998 / 0.996 / 0.996%. VB on the extracted core is within 0.7 mV of it at every corner, so the drawn gm_cell no longer moves the bridge (−5.9 and −15.4 mV at ss_cold and ff_hot with the first drawing), and what is left of the period error on the extracted core is C_eff of the extracted bridge (+1.48 / +1.36 / +1.60%).
 
-The mismatch samples in the same run (tt, extracted core) had period errors of +1.305, +1.307, +1.214 and +1.341% against R·C of their own instances. The ring at VSTART was +5.88, +3.32, +2.80 and −8.01% off R·C when HOLD fell, and none met the stop rule within 56 us after HOLD (the last window-to-window drift was still 0.022 to 0.036%, and the rule also wants the last window within 0.06% of the one two before), so each ran to its limit. All four ended with the period within 0.1% a window and VA − VB within 3 mV, which the locked figure reads as locked.
+The mismatch samples in the same run (tt, extracted core) had period errors of +1.424, +1.363, +1.340 and +1.352% against R·C of their own instances. The ring at VSTART was −7.58, +10.34, −0.91 and +6.47% off R·C when HOLD fell. Samples 1 and 4 met the stop rule and ended 33 us after HOLD. Samples 2 and 3 ran to their limit 40 us after HOLD, because their last window-to-window change (0.034% and 0.016%) or the change over two windows stayed above the rule's 0.03% and 0.06%. All four locked 23 to 27 us after EN and ended with the period within 0.02% a window and VA − VB within 3.3 mV, which the locked figure reads as locked. The samples simulated 50.4, 57.7, 56.7 and 50.3 us, 215 us in all.
 
 signoff/tsense.toml carries two planted circuit faults, and both were caught in that run: the discharge device of loop_cap gated by EN instead of ENB (tests/faults/loop_cap_discharge_gate.patch, by disabled_vlpf) and the follower bias gate on HOLD instead of VBN (tests/faults/loop_cap_bias_gate.patch, by disabled_current).
 
@@ -96,16 +96,16 @@ rhigh has the larger temperature coefficient in magnitude, so it is the transduc
 
 ## Loop dynamics
 
-The lock bench writes the period of every window of 16 SC periods after HOLD falls (fll_windows_a.txt and fll_windows_b.txt in its run folder). doc/lock_windows.md has the windows of both runs at tt from the CI run, and the bench prints period_reversals, the number of turns of that sequence larger than 0.002%, as the stand-in for the loop's phase margin until the model exists. It read 0 at all three corners in CI, so no run turned after HOLD.
+The lock bench writes the period of every window of 16 SC periods after HOLD falls (fll_windows_a.txt and fll_windows_b.txt in its run folder). doc/lock_windows.md has the windows of both runs at tt from the CI run, and the bench prints period_reversals, the number of turns of that sequence larger than 0.002%, as the stand-in for the loop's phase margin until the model exists. It read 1 / 0 / 1 at tt / ss_cold / ff_hot in CI, one overshoot of 0.007% at tt and a dip of 0.05% at ff_hot, and no run rang. Once settled, successive windows still differ by 10 to 90 ppm, so a run seldom holds within the 0.002% of the stop rule and most end at their limit 40 us after HOLD. The R step is then known to about 1.5% of itself.
 
 The loop filter figures come from the loop_cap bench in the same run. It reads CLPF, R_z and C2 by AC on an enabled copy of the cell, and R·Cf/2 from copies of the bridge's transducer and Cf at VA = AVDD/2.
 
 | Filter figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CLPF at VLPF = 0.85 V (pF) | 151.3 | 146.2 | 156.3 |
-| R_z (kOhm) | 117.9 | 163.9 | 72.8 |
-| C2 (pF) | 15.1 | 14.6 | 15.6 |
-| R_z·CLPF (us) | 17.84 | 23.97 | 11.38 |
+| CLPF at VLPF = 0.85 V (pF) | 71.3 | 68.9 | 73.6 |
+| R_z (kOhm) | 251.5 | 349.7 | 155.3 |
+| C2 (pF) | 7.65 | 7.40 | 7.89 |
+| R_z·CLPF (us) | 17.94 | 24.10 | 11.44 |
 | R·Cf/2 (us) | 17.82 | 23.84 | 11.42 |
 
 ## Drawn core
@@ -125,19 +125,19 @@ On the first drawing the chopper rectified those edges into −5.95 / +5.95 nA i
 
 | Cell | Area | Extracted wiring | MOS, schematic / Magic / merged |
 |---|---|---|---|
-| bridge | 83 710 um² | 4 803 fF | 16 / 47 / 22 |
+| bridge | 88 445 um² | 4 933 fF | 18 / 59 / 26 |
 | gm_cell | 5 746 um² | 319 fF | 39 / 53 / 41 |
-| core (goal core_area_um2) | 89 456 um² | | |
+| core (goal core_area_um2) | 94 190 um² | | |
 
 signoff/core.toml (kind analog) runs DRC, LVS and extraction on both cells and on a lone cap_cmim probe, gm_dc_gain on the drawn gm_cell, chopper_injection on the drawn gm_cell alone, and switched_cap on the drawn bridge alone. Two planted faults are caught: the TopVia1 on C's top plate left out (tests/faults/core_missing_topvia.patch, by LVS) and the gate tracks and their shield left out (tests/faults/gm_cell_no_shield.patch, by chopper_injection). Magic writes each finger as its own device, so `make extracted` merges identical parallel devices into one with m (tools/merge_parallel.py), and signoff/tsense.toml simulates those merged netlists.
 
-C_eff on the drawn bridge is 1.45 / 1.33 / 1.56% over C on Magic's netlist, against the own 1% row. A lone cap_cmim of the same PCell and size (cmim_probe, drawn and extracted in the same build) shows where 3.7 fF of it comes from. Magic gives its top plate 2.52 fF to substrate, TopMetal1 edge fringe, although the Metal5 bottom plate lies under the whole top plate and 0.91 um beyond it, and 1.19 fF of plate-edge fringe to the bottom plate, which the kit's cap_cmim model already holds in its perimeter term. We read both as not physical, so switched_cap stays pending with a 'tool:' reason, and switched_cap_physical stands in. It runs the same bridge_ceff deck on the extracted bridge less those two terms (tools/plate_correction.py, benches/bridge_ceff_physical.py) and gives 0.71 / 0.67 / 0.75% in CI. Two layout attempts on the physical part of CT are in doc/failures.md.
+C_eff on the drawn bridge is 1.48 / 1.36 / 1.60% over C on Magic's netlist, against the own 1% row. A lone cap_cmim of the same PCell and size (cmim_probe, drawn and extracted in the same build) shows where 3.7 fF of it comes from. Magic gives its top plate 2.52 fF to substrate, TopMetal1 edge fringe, although the Metal5 bottom plate lies under the whole top plate and 0.91 um beyond it, and 1.19 fF of plate-edge fringe to the bottom plate, which the kit's cap_cmim model already holds in its perimeter term. We read both as not physical, so switched_cap stays pending with a 'tool:' reason, and switched_cap_physical stands in. It runs the same bridge_ceff deck on the extracted bridge less those two terms (tools/plate_correction.py, benches/bridge_ceff_physical.py) and gives 0.75 / 0.70 / 0.78% in CI. Two layout attempts on the physical part of CT are in doc/failures.md.
 
 ![core layout](doc/core_layout.png)
 
 ## Whole loop
 
-The lock bench (tools/lock_bench.py, benches/loop_fixture.sp) starts fll_top from zero with a 1 us AVDD ramp and EN at 2 us, with every PH output loaded by the D-pin input pair of the counter's flip-flop. A 0 V source in the supply pin of each block in a copy of fll_top gives the block currents. The bench drives ngspice in pipe mode and starts two runs side by side, one with R and one with R raised by 1.00%. An extracted transducer has a fixed drawn length, so the second run raises R through the transducer's own temperature offset (trise of its r3_cmc device), found from one trial offset and checked to within 0.01% of the step. Each run reads R·C of its transducer and C instances from a short first run, then pauses the transient once a window of 16 SC periods (two chopper periods). A run is locked when three windows after HOLD agree (the last within 0.03% of the one before and within 0.06% of the first) with VA − VB within 5 mV, and it stops once the same three windows have also held within 0.002% of each other, or 56 us after HOLD falls. The bench prints the first run's figures and the period step of the second against it. The mismatch bench runs one lock a sample, four fixed-seed samples at tt, and stops each at lock.
+The lock bench (tools/lock_bench.py, benches/loop_fixture.sp) starts fll_top from zero with a 1 us AVDD ramp and EN at 2 us, with every PH output loaded by the D-pin input pair of the counter's flip-flop. A 0 V source in the supply pin of each block in a copy of fll_top gives the block currents. The bench drives ngspice in pipe mode and starts two runs side by side, one with R and one with R raised by 1.00%. An extracted transducer has a fixed drawn length, so the second run raises R through the transducer's own temperature offset (trise of its r3_cmc device), found from one trial offset and checked to within 0.01% of the step. Each run reads R·C of its transducer and C instances from a short first run, then pauses the transient once a window of 16 SC periods (two chopper periods). A run is locked when three windows after HOLD agree (the last within 0.03% of the one before and within 0.06% of the first) with VA − VB within 5 mV, and it stops once the same three windows have also held within 0.002% of each other, or 40 us after HOLD falls, about ten loop time constants. The bench prints the first run's figures and the period step of the second against it. The mismatch bench runs one lock a sample, four fixed-seed samples at tt, and stops each at lock or at the same limit.
 
 The bench prints the period, R·C, the period error, lock, drift, VA − VB, AVDD and DVDD power, the current of each block, the HOLD length, the frequency error when HOLD falls, the lock time (the period staying within 0.1% of its final value), whether each run stopped on its rule, the simulated microseconds of all its runs and its own cost in CPU seconds a simulated microsecond after HOLD.
 
@@ -145,10 +145,10 @@ Every loop run keeps gear, the default tolerances and a 1 ns maximum step. The 0
 
 ## Crossings
 
-Each block bench was run once at the five crossings (ss at 110 C, ff at −20 C and at 110 C with AVDD at 3.0 V, ff MOS with res and cap wcs, ss MOS with res and cap bcs) outside CI. doc/crossings.md has every figure and the runs that made them. bias_start, vco (apart from VSTART), level_down (apart from ff_cold_low), clock_gen (apart from ff_cold_low) and loop_cap held their rows, and the HOLD timer now spans 16.5 to 25.7 us against its 15 to 35 us rows. Three things did not hold, and are listed in signoff/pending:
+Each block bench was run once at the five crossings (ss at 110 C, ff at −20 C and at 110 C with AVDD at 3.0 V, ff MOS with res and cap wcs, ss MOS with res and cap bcs) outside CI. doc/crossings.md has every figure and the runs that made them. loop_cap, vco and level_down were rerun on the circuits of a2a8b63, and the other benches' crossing figures come from earlier rounds. bias_start, vco (apart from VSTART), level_down (apart from ff_cold_low), clock_gen (apart from ff_cold_low) and loop_cap held their rows, and the HOLD timer now spans 16.5 to 25.7 us against its 15 to 35 us rows. Three things did not hold, and are listed in signoff/pending:
 
-- VSTART lands −15.3 to +18.6% off 1/(R·C) at the crossings, because the cap_cmim corner moves f0 by about 10% and no DC replica follows it. These figures are from the replica before its current was scaled by four, which moved VSTART by at most 1.1 mV at the CI corners.
-- level_down spaces the phases 33.2% off T/18 at ff_cold_low, where the ring's own spread is 37.9%.
+- VSTART lands −15.3 to +18.0% off 1/(R·C) at the crossings, because the cap_cmim corner moves f0 by about 10% and no DC replica follows it.
+- level_down spaces the phases 32.8% off T/18 at ff_cold_low, where the ring's own spread is 37.9%.
 - The clock_gen bench stops with "timestep too small" at ff_cold_low; it runs through with reltol = 1e-4, which the loop benches do not use.
 
 ## Commands
@@ -163,29 +163,29 @@ Runs kept out of CI take their benches from benches/loop.toml, without CI's time
 
 ## Bench costs
 
-Wall time of one ngspice run on one core (one thread a run), in the CI run of b0c6618 with all benches sharing the 8 cores.
+Wall time of one ngspice run on one core (one thread a run), in the CI run of a2a8b63 with all benches sharing the 8 cores.
 
 | Bench | tt | ss_cold | ff_hot | Notes |
 |---|---|---|---|---|
 | transducer | under 1 s | under 1 s | under 1 s | operating points only |
-| bias_start | 30 s | 34 s | 31 s | |
-| bridge_ceff | 66 s | 55 s | 79 s | 140 us of the bridge alone, and Cf by AC (tsense.toml; 90 / 86 / 97 s in core.toml) |
-| bridge_ceff_physical | 69 s | 50 s | 67 s | the same deck on the corrected netlist |
-| gm_ac | 8 s | 7 s | 6 s | |
-| gm_inject | 41 s | 62 s | 24 s | core.toml |
-| loop_cap | 3 s | 6 s | 3 s | |
-| disabled | 78 s | 74 s | 58 s | 12 us of fll_top with EN low |
-| vco | 252 s | 225 s | 175 s | ring with the real level_down and the clock_gen tap stages |
-| level_down | 45 s | 39 s | 57 s | |
-| clock_gen | 299 s | 279 s | 329 s | two clock_gen and bias pairs |
-| lock | 14.1 min | 13.1 min | 15.7 min | two ngspice runs side by side, 146 / 154 / 140 us simulated in all |
-| mismatch, one sample | 13.3 to 14.0 min | | | one run, 70 to 73 us simulated, 287 us for the four |
+| bias_start | 31 s | 36 s | 30 s | |
+| bridge_ceff | 90 s | 84 s | 96 s | 140 us of the bridge alone, and Cf by AC (tsense.toml; 123 / 119 / 140 s in core.toml) |
+| bridge_ceff_physical | 79 s | 70 s | 85 s | the same deck on the corrected netlist |
+| gm_ac | 5 s | 6 s | 6 s | |
+| gm_inject | 43 s | 65 s | 26 s | core.toml |
+| loop_cap | 3 s | 5 s | 3 s | |
+| disabled | 73 s | 80 s | 85 s | 12 us of fll_top with EN low |
+| vco | 217 s | 219 s | 165 s | ring with the real level_down and the clock_gen tap stages |
+| level_down | 50 s | 47 s | 57 s | 0.5 ns maximum step |
+| clock_gen | 295 s | 273 s | 327 s | two clock_gen and bias pairs |
+| lock | 12.0 min | 11.3 min | 13.4 min | two ngspice runs side by side, 113.8 / 121.7 / 108.0 us simulated in all |
+| mismatch, one sample | 10.1 to 12.0 min | | | one run, 50.3 to 57.7 us simulated, 215 us for the four |
 
-The wall times are read from the run folders' file times. The loop runs took 62 core-minutes for the locks (8.8 to 11.8 minutes of CPU a run) and 39 for the mismatch samples, about two thirds of the CI's core-minutes.
+The wall times are read from the run folders' file times. The whole-loop runs simulated 559 us in all (locks and R steps 343 us, mismatch samples 215 us), against the plan's 600 us.
 
 The loop cost tracks the PSP device count times the Newton iterations. doc/failures.md records the three attempts to bring it down toward the plan's 6 s a simulated microsecond.
 
-CI record: `.ci/run` in a clean clone of b0c6618 took 23.8 minutes of wall time on 8 cores, with 149 core-minutes (user and system time of its children, which `.ci/run` prints at its end). The whole-loop runs simulated 727 us in all, against the planned 600 us (pending row loop_sim_budget). A second clean-clone run of 291a3aa, which changes only README.md, doc/ and the reasons in signoff/pending, ended SIGNOFF OPEN for both configurations with the same figures to the last digit, in 22.7 minutes and 140 core-minutes, and so did a third of c36788c, whose only code change drops an unused parse in tools/lock_bench.py (21.8 minutes, 137 core-minutes). A machine with fewer cores takes longer in proportion to the core-minutes.
+CI record: `.ci/run` in a clean clone of a2a8b63 took 23.1 minutes of wall time on 8 cores, with 137 core-minutes (user and system time of its children, which `.ci/run` prints at its end). A machine with fewer cores takes longer in proportion to the core-minutes.
 
 ## Files
 

@@ -18,7 +18,7 @@ Every bench at every crossing is
 
     make crossings
 
-The figures come from two rounds:
+The figures come from three rounds:
 
 - bridge_ceff, gm_ac and loop_cap ran on the circuits of e6bf5ca, two at a time (build/crossings/blocks). loop_cap has been redesigned since, with the smaller filter and the zero, and was rerun once for precharge and zero_tracking (see loop_cap below). bridge_ceff and gm_ac were not rerun on the drawn cells of this revision.
 - bias_start, vco, level_down and clock_gen were rerun one bench at a time with `signoff sim benches/crossings.toml BENCH --corner ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs -j 1` on the working tree that follows 517977c, with the R·C HOLD timer in clock_gen, the rhigh VSTART replica in bias, and loop_cap in place of the 600 pF stand-in on VCTRL in the vco and level_down benches (build/timing/x_vco, x_ld, x_ld2 and x_clock_gen). The cells that these runs read had these md5sums:
@@ -31,7 +31,9 @@ The figures come from two rounds:
 | cells/level_down.sp | 156ef119a430f04972ae6eadeb7a0d6a |
 | cells/loop_cap.sp | 099490cca914a5a27112314c03fb7523 |
 
-Since these runs the VSTART replica in cells/bias.sp was scaled to sixteen units on four times the current, with every resistor a quarter as long, so that VSTART rises faster after EN. At the CI corners that moved VSTART by 0.03 / 0.05 / 1.1 mV (tt / ss_cold / ff_hot) in the vco bench. The crossings were not rerun on the scaled replica.
+- loop_cap, vco and level_down were rerun on the circuits of a2a8b63, with the halved loop filter, the sixteen-unit VSTART replica and the level_down bench at a 0.5 ns maximum step, with `signoff sim benches/crossings.toml loop_cap vco level_down --corner ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs -j 7` in a copy of the tree. Their tables below are from that round. The cells had these md5sums: cells/loop_cap.sp 6973ef172997c39b6deb3eba32956fed, cells/bias.sp 8004359bc1c3f696d3d5030b3bf97598, cells/vco.sp and cells/level_down.sp as above.
+
+bias_start and clock_gen were not rerun on the sixteen-unit replica, which moved VSTART by 0.03 / 0.05 / 1.1 mV (tt / ss_cold / ff_hot) in the vco bench at the CI corners.
 
 ## Summary
 
@@ -40,9 +42,9 @@ Since these runs the VSTART replica in cells/bias.sp was scaled to sixteen units
 | bias_start | bias_startup | held at every crossing |
 | bridge_ceff | switched_cap, shunt_cap | held at every crossing |
 | gm_ac | gm_dc_gain | held at every crossing |
-| loop_cap | precharge, disabled_vlpf, follower_current, zero_tracking | held at every crossing (precharge and zero_tracking on the filter with the zero, the others on the first loop filter) |
-| vco | vco_f0_control, vstart_accuracy | vco_f0_control held. vstart_accuracy missed at all five, from −15.3 to +18.6 % |
-| level_down | phase_spacing | held at four crossings. At ff_cold_low the run now goes through at the 1 ns step and misses with 33.2 % |
+| loop_cap | precharge, disabled_vlpf, follower_current, zero_tracking | held at every crossing |
+| vco | vco_f0_control, vstart_accuracy | vco_f0_control held. vstart_accuracy missed at all five, from −15.3 to +18.0 % |
+| level_down | phase_spacing | held at four crossings. At ff_cold_low the run goes through and misses with 32.8 % |
 | clock_gen | hold_time, hold_restart, nonoverlap | held at four crossings, with HOLD 16.5 to 25.7 us against 15 to 35 us. At ff_cold_low the bench stopped with "timestep too small" at 16.7 us. A copy of the deck with reltol = 1e-4 ran through there and held every row |
 
 Figures outside a binding row are in bold in the tables. Rows marked "tt only" bind only at tt, and their figures are given for reference.
@@ -92,25 +94,21 @@ Figures outside a binding row are in bold in the tables. Rows marked "tt only" b
 
 ### loop_cap
 
-The loop filter with the zero (cells/loop_cap.sp with md5sum 099490cca914a5a27112314c03fb7523) was run once at every crossing with `signoff sim benches/crossings.toml loop_cap` (build/signoff/crossings.sim.loop_cap, where only the last corner's folder is kept). It held precharge and the zero's match to the bridge pole:
+The halved loop filter held every row at every crossing. The precharge stays at least 13.8 us shorter than the shortest HOLD at a crossing (16.55 us at ss_res_bcs).
 
 | Figure | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
 |---|---|---|---|---|---|---|---|
-| precharge_us | precharge | at most 15 us | 4.75 | 4.29 | 4.76 | 4.99 | 3.95 |
-| tau_ratio | zero_tracking | 0.95 to 1.05 | 1.0108 | 0.9993 | 1.0041 | 0.9962 | 1.0057 |
-
-The precharge stays at least 11.5 us shorter than the shortest HOLD at a crossing (16.55 us at ss_res_bcs). The figures below are those of the first loop filter (about 600 pF at VLPF), on e6bf5ca.
-
-| Figure | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
-|---|---|---|---|---|---|---|---|
-| precharge_us | precharge | at most 15 us | 9.49 | 8.694 | 9.457 | 10.02 | 8.064 |
-| vlpf_at_enable_mv | disabled_vlpf | at most 50 mV | 26.01 | 0.4258 | 11.84 | 7.991 | 1.03 |
-| precharge_error_mv |  |  | 1.958 | 1.01 | 2.127 | 2.021 | 1.051 |
-| follower_ua | follower_current | at least 50 uA | 187.2 | 189.7 | 289.7 | 540.8 | 131.1 |
-| clpf_pf |  |  | 582.8 | 618.9 | 614.8 | 626.6 | 571.9 |
-| hold_current_ua |  |  | 102.7 | 79.92 | 103.1 | 95.32 | 90.3 |
-| off_current_na |  |  | 0.4307 | 0.05617 | 0.8151 | 0.9232 | 0.05784 |
-| vlpf_drift_mv |  |  | 0.0087 | 0.0001 | 0.0094 | 0.0113 | 0.0002 |
+| precharge_us | precharge | at most 15 us | 2.289 | 2.303 | 2.364 | 2.676 | 2.025 |
+| vlpf_at_enable_mv | disabled_vlpf | at most 50 mV | 0.0005 | 0.0000 | 0.0009 | 0.0010 | 0.0000 |
+| precharge_error_mv |  |  | 2.689 | 0.9771 | 2.852 | 2.023 | 1.091 |
+| follower_ua | follower_current | at least 50 uA | 512.1 | 739.8 | 759.0 | 1262.2 | 391.2 |
+| clpf_pf |  |  | 68.23 | 74.12 | 73.36 | 73.61 | 68.92 |
+| rz_kohm |  |  | 207.1 | 279.8 | 207.1 | 258.9 | 209.9 |
+| c2_pf |  |  | 7.324 | 7.947 | 7.871 | 7.896 | 7.397 |
+| tau_ratio | zero_tracking | 0.95 to 1.05 | 1.016 | 1.005 | 1.009 | 1.001 | 1.011 |
+| hold_current_ua |  |  | 102.7 | 79.92 | 103.1 | 95.32 | 90.31 |
+| off_current_na |  |  | 0.5506 | 0.1238 | 0.9178 | 1.022 | 0.2614 |
+| vlpf_drift_mv |  |  | 0.1013 | 0.0515 | 0.1019 | 0.1366 | 0.0306 |
 
 ### vco
 
@@ -118,20 +116,20 @@ The precharge stays at least 11.5 us shorter than the shortest HOLD at a crossin
 |---|---|---|---|---|---|---|---|
 | f0_mhz |  |  | 2.412 | 1.786 | 2.412 | 1.755 | 2.645 |
 | f_mhz_v0p6 |  |  | 0.8845 | 0.6939 | 1.678 | 1.155 | 0 |
-| f_mhz_v0p8 |  |  | 2.337 | 1.963 | 3.341 | 2.211 | 1.316 |
-| f_mhz_v1p0 |  |  | 4.197 | 3.469 | 5.278 | 3.411 | 3.095 |
-| f_mhz_v1p2 |  |  | 6.345 | 5.093 | 7.436 | 4.718 | 5.187 |
-| f_mhz_v1p4 |  |  | 8.701 | 6.808 | 9.771 | 6.115 | 7.498 |
+| f_mhz_v0p8 |  |  | 2.337 | 1.963 | 3.341 | 2.212 | 1.316 |
+| f_mhz_v1p0 |  |  | 4.197 | 3.470 | 5.278 | 3.412 | 3.095 |
+| f_mhz_v1p2 |  |  | 6.344 | 5.093 | 7.436 | 4.718 | 5.187 |
+| f_mhz_v1p4 |  |  | 8.703 | 6.810 | 9.770 | 6.115 | 7.500 |
 | vctrl_f0 | vco_f0_control | 0.6 to 1.4 V | 0.8095 | 0.7773 | 0.6970 | 0.7210 | 0.9565 |
-| f_mhz_at_vctrl_f0 |  |  | 2.417 | 1.802 | 2.445 | 1.773 | 2.677 |
+| f_mhz_at_vctrl_f0 |  |  | 2.417 | 1.802 | 2.445 | 1.774 | 2.676 |
 | kvco_rel |  |  | 3.316 | 4.290 | 3.461 | 3.136 | 3.798 |
 | supply_ua | vco_current | at most 1.3 uA, tt only | 1.147 | 0.9307 | 1.367 | 1.320 | 1.151 |
-| edge_spread_pct |  |  | 14.87 | 37.91 | 17.74 | 18.99 | 14.76 |
-| duty_pct |  |  | 49.63 | 51.10 | 50.23 | 50.36 | 49.52 |
+| edge_spread_pct |  |  | 14.87 | 37.91 | 17.74 | 18.99 | 14.91 |
+| duty_pct |  |  | 49.63 | 51.10 | 50.23 | 50.36 | 49.51 |
 | idle_na |  |  | 0.0594 | 0.0021 | 1.580 | 1.957 | 0.0001 |
 | start_us |  |  | 0.0041 | 0.0036 | 0.0038 | 0.0034 | 0.0039 |
-| vstart_v |  |  | 0.7909 | 0.8144 | 0.7108 | 0.7769 | 0.9092 |
-| vstart_freq_error_pct | vstart_accuracy | −5 to 5 % | **−6.26** | **+15.64** | **+6.16** | **+18.55** | **−15.33** |
+| vstart_v |  |  | 0.7899 | 0.8144 | 0.7096 | 0.7752 | 0.9092 |
+| vstart_freq_error_pct | vstart_accuracy | −5 to 5 % | **−6.64** | **+15.65** | **+5.72** | **+17.98** | **−15.34** |
 
 ### level_down
 
@@ -139,11 +137,11 @@ The bench drives VCTRL from a value chosen by the supply for the CI corner of th
 
 | Figure | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
 |---|---|---|---|---|---|---|---|
-| dvdd_ua | dvdd_current | at most 2 uA, tt only | 0.9194 | 1.183 | 2.067 | 2.667 | 0.5838 |
+| dvdd_ua | dvdd_current | at most 2 uA, tt only | 0.9105 | 1.175 | 2.008 | 2.645 | 0.5839 |
 | dvdd_idle_ua |  |  | 0.5046 | 0.7766 | 0.7731 | 1.474 | 0.4646 |
-| period_ns |  |  | 315.3 | 377.4 | 236.9 | 438.4 | 475.6 |
+| period_ns |  |  | 315.6 | 377.1 | 237.2 | 438.3 | 475.6 |
 | transitions |  |  | 18 | 18 | 18 | 18 | 18 |
-| edge_spread_pct | phase_spacing | at most 25 % | 18.00 | **33.16** | 22.53 | 22.59 | 14.92 |
+| edge_spread_pct | phase_spacing | at most 25 % | 18.00 | **32.75** | 22.86 | 22.82 | 14.75 |
 
 ### clock_gen
 
@@ -168,27 +166,27 @@ The tap stand-in runs at the period of the CI corner of the same supply (769 ns 
 
 ### VSTART is far from f0
 
-The replica is four units of the VCO input device on a current that an rhigh sets from AVDD, above a drop on rhigh and rppd. At the CI corners the ring at VSTART runs +2.48 / −2.03 / −1.09 % off 1/(R·C) (tt / ss_cold / ff_hot). At the crossings it runs −15.3 to +18.6 % off, against −11.3 to +33.3 % with the earlier replica, a PTAT share of the reference current on rppd.
+The replica is sixteen units of the VCO input device on a current that an rhigh sets from AVDD, above a drop on rhigh and rppd. At the CI corners the ring at VSTART runs +2.47 / −2.04 / −1.39 % off 1/(R·C) (tt / ss_cold / ff_hot, CI run of a2a8b63). At the crossings it runs −15.3 to +18.0 % off, against −11.3 to +33.3 % with the earlier replica, a PTAT share of the reference current on rppd.
 
 | Corner | VSTART | VCTRL at f0 | VSTART − VCTRL at f0 | Ring at VSTART against 1/(R·C) | Earlier replica |
 |---|---|---|---|---|---|
-| ss_hot | 0.791 V | 0.809 V | −19 mV | −6.3 % | +29.4 % |
+| ss_hot | 0.790 V | 0.809 V | −20 mV | −6.6 % | +29.4 % |
 | ff_cold_low | 0.814 V | 0.777 V | +37 mV | +15.6 % | +11.8 % |
-| ff_hot_low | 0.711 V | 0.697 V | +14 mV | +6.2 % | +33.3 % |
-| ff_res_wcs | 0.777 V | 0.721 V | +56 mV | +18.6 % | +17.9 % |
+| ff_hot_low | 0.710 V | 0.697 V | +13 mV | +5.7 % | +33.3 % |
+| ff_res_wcs | 0.775 V | 0.721 V | +54 mV | +18.0 % | +17.9 % |
 | ss_res_bcs | 0.909 V | 0.956 V | −47 mV | −15.3 % | −11.3 % |
 
 The VCTRL that the ring needs for f0 moves with three things that the earlier replica followed only along the CI diagonal:
 
 - Temperature. From ff_cold_low to ff_hot_low (ff, 3.0 V, typical passives) the VCTRL at f0 falls by 80 mV. The rhigh ratio in the new replica is flat with temperature, so VSTART falls with VGS alone, by 104 mV, where the earlier PTAT drop on rppd held it to 19 mV.
 - Supply. Every ring stage swings the whole AVDD, so the VCTRL at f0 rises with the supply, about 70 mV from 3.0 to 3.6 V at 110 C. The replica current now comes from AVDD through rhigh and follows it.
-- Passives. f0 = 1/(R·C) follows rhigh and cap_cmim. The rhigh part is followed by the new replica. The cap_cmim part is not: C moves ±10 % between bcs and wcs, so the ring needs about ±10 % more or less current and VCTRL moves by about ±30 mV, which no DC replica without the capacitor can follow. At the CI corners the cap corner goes with the MOS corner and the fit absorbs it. At ff_res_wcs and ss_res_bcs it goes against it, and these two crossings stay 15 to 19 % off.
+- Passives. f0 = 1/(R·C) follows rhigh and cap_cmim. The rhigh part is followed by the new replica. The cap_cmim part is not: C moves ±10 % between bcs and wcs, so the ring needs about ±10 % more or less current and VCTRL moves by about ±30 mV, which no DC replica without the capacitor can follow. At the CI corners the cap corner goes with the MOS corner and the fit absorbs it. At ff_res_wcs and ss_res_bcs it goes against it, and these two crossings stay 15 to 18 % off.
 
 At ff_cold_low VSTART lands 37 mV high with typical passives, which the three terms above do not explain. It was not traced. Since the lock is not run at the crossings, how much longer the loop takes to lock there is not known.
 
 ### level_down at ff_cold_low
 
-With loop_cap on VCTRL in place of the 600 pF stand-in, the run at ff_cold_low did not stop with "timestep too small" at the 1 ns step, but its phase spacing is 33.2 % against 25 %. The ring ran at 377 ns against an R·C of 560 ns. A variant of the deck with VCTRL taken from VSTART (build/timing/x_ld, ring at 484 ns) gave 42.0 %, and the earlier diagnostic copy at the VCTRL of f0, with the 600 pF stand-in, gave 49.1 %, so the spacing gets worse as the ring slows towards f0. The vco bench shows the ring's own 18 transitions 37.9 % off T/18 at this corner (14.8 to 19.0 % at the other crossings), so most of the spread is in the ring. We read it as rise and fall delays of the starved stages that drift apart at fast MOS and −20 C, since the PMOS and NMOS starvers take their currents from separate mirrors. This was not checked further.
+With loop_cap on VCTRL in place of the 600 pF stand-in, the run at ff_cold_low goes through, but its phase spacing is 32.8 % against 25 % (33.2 % with the 151 pF filter at the 1 ns step). The ring ran at 377 ns against an R·C of 560 ns. A variant of the deck with VCTRL taken from VSTART (build/timing/x_ld, ring at 484 ns) gave 42.0 %, and the earlier diagnostic copy at the VCTRL of f0, with the 600 pF stand-in, gave 49.1 %, so the spacing gets worse as the ring slows towards f0. The vco bench shows the ring's own 18 transitions 37.9 % off T/18 at this corner (14.8 to 19.0 % at the other crossings), so most of the spread is in the ring. We read it as rise and fall delays of the starved stages that drift apart at fast MOS and −20 C, since the PMOS and NMOS starvers take their currents from separate mirrors. This was not checked further.
 
 The VSTART variant is not the committed deck. At ss_cold it put the ring 2 % below f0 and read 25.18 %, against 24.77 % at the VCTRL of f0, so the committed deck keeps the VCTRL of f0 at the CI corners, where the row binds.
 
@@ -200,13 +198,13 @@ At ff_cold_low the clock_gen bench stopped with "timestep too small" 16.7 us int
 
 ## Cost
 
-Time of one ngspice run on one core, in seconds, with the machine shared by other runs. The figures of bias_start, bridge_ceff, gm_ac and loop_cap are from the e6bf5ca round.
+Time of one ngspice run on one core, in seconds, with the machine shared by other runs. The figures of bias_start, bridge_ceff and gm_ac are from the e6bf5ca round, and loop_cap from the a2a8b63 round.
 
 | Bench | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
 |---|---|---|---|---|---|
 | bias_start | 33 | 28 | 34 | 33 | 32 |
 | bridge_ceff | 59 | 57 | 58 | 50 | 52 |
 | gm_ac | 7 | 5 | 5 | 6 | 7 |
-| loop_cap | 2 | 2 | 2 | 2 | 2 |
+| loop_cap | 3 | 2 | 3 | 3 | 4 |
 
-In the round on the new circuits, one run at a time with up to seven other simulations sharing the machine, the five vco runs took 19 minutes of wall time, the five clock_gen runs 25 minutes (the one at ff_cold_low stopped after about a minute), the five level_down runs 3 minutes and the five bias_start runs under 5 minutes.
+In the round on the new circuits, one run at a time with up to seven other simulations sharing the machine, the five vco runs took 19 minutes of wall time, the five clock_gen runs 25 minutes (the one at ff_cold_low stopped after about a minute), the five level_down runs 3 minutes and the five bias_start runs under 5 minutes. In the a2a8b63 round, seven at a time, a vco run took 161 to 210 s and a level_down run at the 0.5 ns step 41 to 55 s.

@@ -19,13 +19,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   - The drawn core: Magic writes every finger as a device (41 MOS for the bridge against 15), so the loop benches take the extracted netlists with identical parallel fingers merged (tools/merge_parallel.py), 20 and 41 MOS.
   The cost tracks the PSP device count times the iterations, and no change that keeps the circuit gets near half of it. The R step, which needs six envelopes after HOLD in two runs, therefore stays outside CI.
 - **Mismatch samples slow every loop run in CI.** With the four mismatch samples in CI beside the three locks (commit f3b1ef9), seven whole-loop runs shared the eight cores with the block benches, and each ran at 20 to 25 s of one core a simulated microsecond against 12 to 18 s with three. A lock of the extracted core at ss_cold before CI (build/manual/ext_ss) was still drifting 0.15% a window 125 us after enable, and earlier samples with VSTART 10 to 14% off took up to 198 us to lock, so at that rate both would have passed the benches' 55-minute limit; the CI run was stopped after 20 minutes. The samples run as `make mismatch` outside CI.
-- **The loop settled on the bridge pole.** With an integrating gm-C filter the closed loop was underdamped and settled with the R·Cf envelope (35 / 47 / 22 us at tt / ss_cold / ff_hot), so the locks ended 163 / 174 / 83 us after enable and the R step and mismatch samples did not fit CI. loop_cap now carries a zero on that pole (R_z of rhigh in series with 151 pF of hv PMOS), and a run settles with about 10 to 14 us.
+- **The loop settled on the bridge pole.** With an integrating gm-C filter the closed loop was underdamped and settled with the R·Cf envelope (35 / 47 / 22 us at tt / ss_cold / ff_hot), so the locks ended 163 / 174 / 83 us after enable and the R step and mismatch samples did not fit CI. loop_cap now carries a zero on that pole (R_z of rhigh in series with CLPF of hv PMOS). With 151 pF a run settled with about 10 to 14 us, and the filter was later halved (see the budget entry below).
 - **R step on the extracted bridge.** The extracted transducer has a fixed drawn length, and an `alter` of its length mid-run has no effect. The second run raises R through the transducer's temperature offset instead. ngspice's `reset` drops every `alter`, so the bench applies the offset again after each reset, and it reads R back through `print`, since `echo` of a vector gives only five digits.
-- **The R step does not settle to 0.002% in CI's time.** The second run starts from VSTART, which is set for R, so it closes about 1.5% off its own lock and decays with about 10 us at tt and 14 us at ff_hot. In the CI run of b0c6618 the window-to-window change of the first runs was still 0.01 to 0.03% when the runs ended 56 us after HOLD, and the step read 0.985 / 1.006 / 0.995% at tt / ss_cold / ff_hot; at tt it moved between 0.974 and 1.016% over the last three windows (doc/lock_windows.md). The rows hold, but the step is known to about 2% of itself, not to the 0.5% a settled run would give. The limit stays at 56 us because of the simulated-time budget, which is already over (pending loop_sim_budget).
+- **The R step does not settle to 0.002% in CI's time.** The second run starts from VSTART, which is set for R, so it closes about 1.5% off its own lock. In the CI run of b0c6618, with the 151 pF filter, both runs decayed with 7 to 14 us and still changed by 0.01 to 0.03% a window when they ended 56 us after HOLD. With the halved filter and VB's own precharge divider (CI run of a2a8b63) the runs settle with about 3 us, but successive windows of a settled run still differ by 10 to 90 ppm, so the 0.002% rule seldom holds and the runs end at their limit, now 40 us after HOLD. The step read 1.016 / 0.996 / 1.014% at tt / ss_cold / ff_hot and moved between 0.994 and 1.008% over the last windows at tt (doc/lock_windows.md), so it is known to about 1.5% of itself.
+- **Whole-loop runs over the 600 us budget.** The CI run of b0c6618 simulated 727 us of whole-loop runs, every run to its limit 56 us after HOLD: a decay of 7 to 14 us, and below it VB's 15 us relaxation, set the length. Attempts, each recorded above or in the run named:
+  - The loop filter zero on the bridge pole, which brought a lock from 163 to about 73 us (CI run of b0c6618).
+  - CB cut to 2 pF, which removed VB's tail but kicked VB at HOLD (VB tail above). Not adopted.
+  - VB's own precharge divider, CLPF halved to 71 pF with R_z doubled to 251 kOhm and C2 halved, and the run limit cut to 40 us after HOLD. The CI run of a2a8b63 simulated 559 us: 343 us for the three locks with their R steps and 215 us for the four mismatch samples, two of which stopped on the lock rule 33 us after HOLD.
 - **A slow tail on VB.** In the CI run of b0c6618 VB rose 7.6 / 1.8 / 8.6 mV at tt / ss_cold / ff_hot over the 50 us after HOLD, with about 15 us, and the period followed it (0.9% at tt). During HOLD the ring runs off its lock, so VA draws the SC cell's excess current from the shared precharge node, which pulled PRE, and VB with it, 7.6 mV below the Rref divider's own value at tt. Once HOLD fell VB relaxed through Rref and CB, a mode outside the loop that the loop can only follow, and it was the slowest part of every run. Two trials, each a lock at tt, ss_cold and ff_hot (signoff sim benches/loop.toml lock on copies of the tree at 3101a9b):
   - CB cut from 10 to 2 pF (3 us against the divider) removed the tail, but VB then took a 5 mV kick when HOLD fell at ss_cold, the gm cell turned it into a 36 mV step on VLPF, and the period overshot by 0.2%. Not adopted.
   - VB precharged from a divider of its own (PREB, 2 x 200 kOhm of rppd with switches scaled from XMSWB by the current ratio), which nothing loads. PREB sits 0.042 / 0.042 / 0.045 mV below VB's own value (operating points of the bridge alone), so VB starts right, and CB keeps its 10 pF. Adopted.
-  What is left: VA still starts a few mV below VB, and while VA − VB is away from zero the input chopper's switched gate capacitance pulls VB by up to 3 mV, which relaxes with the same 15 us. That tail is about 0.03% of the period 40 us after HOLD.
+  What is left: VA still starts a few mV below VB, and VB dips by 2 to 3 mV in the first 2 us after HOLD falls and relaxes with the same 15 us. We read the dip as charge from the gm cell's input chopper while VA − VB is away from zero; it was not traced further. In the CI run of a2a8b63 the first run at ss_cold still moved by 0.047% in its last window, 38 us after HOLD.
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
 
 ## bridge
