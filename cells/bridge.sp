@@ -47,8 +47,9 @@ XCB AVSS VB AVSS AVSS sg13_hv_nmos w=58u l=20u m=2
 
 * HOLD PRECHARGE
 * VA and VB would start from AVSS and reach balance only after several R*Cf
-* envelopes, so during HOLD both are tied to a stiff AVDD/2. The divider draws
-* 16 uA while HOLD and EN are both high, and nothing otherwise.
+* envelopes, so during HOLD both are tied to stiff dividers at AVDD/2. PRE
+* draws 16 uA and PREV 8 uA while HOLD and EN are both high, and nothing
+* otherwise.
 * XMPRE is XMSWB scaled by the resistance ratio of the two dividers (30), so
 * PRE and VB sit at the same fraction of AVDD over the corners.
 * clock_gen holds HOLD high while EN is low, so XMPREN opens the divider then.
@@ -60,19 +61,19 @@ XRPREB PRE AVSS AVSS rppd w=0.5u l=64.18u b=2
 * minimum gates, about 15 kOhm on at mid-rail; VA settles in about 2 us
 XTGAN VA HOLD PRE AVSS sg13_hv_nmos w=0.3u l=0.45u
 XTGAP VA HOLDB PRE AVDD sg13_hv_pmos w=0.3u l=0.4u
-XTGBN VB HOLD PREB AVSS sg13_hv_nmos w=0.3u l=0.45u
-XTGBP VB HOLDB PREB AVDD sg13_hv_pmos w=0.3u l=0.4u
+XTGBN VB HOLD PREV AVSS sg13_hv_nmos w=0.3u l=0.45u
+XTGBP VB HOLDB PREV AVDD sg13_hv_pmos w=0.3u l=0.4u
 
 * VB PRECHARGE
-* VA takes the SC cell's excess current from PRE while the ring runs off its
-* lock, which pulled VB 7.6 mV low at tt, and VB then relaxed through Rref and
-* CB with 15 us after HOLD. VB has its own unloaded divider, twice PRE's
-* resistance, and its two switches are XMSWB scaled by the current ratio (15)
-* and doubled for the series pair, so PREB and VB sit at the same fraction.
-XMPREBN PEB ENB AVDD AVDD sg13_hv_pmos w=60u l=0.4u ng=6
-XMPREB TOPPB HOLDB PEB AVDD sg13_hv_pmos w=60u l=0.4u ng=6
-XRPREBT TOPPB PREB AVSS rppd w=0.5u l=64.18u b=5  ; 200 kOhm, 390u with five bends
-XRPREBB PREB AVSS AVSS rppd w=0.5u l=64.18u b=5
+* VA draws the SC cell's excess current from PRE while the ring runs off its
+* lock, so VB has a divider that nothing loads. On PRE it started 7.6 mV low
+* at tt and relaxed through Rref and CB with 15 us after HOLD. PREV is twice
+* PRE's resistance, and its switches are XMSWB scaled by the current ratio (15)
+* and doubled for the series pair, so PREV and VB sit at the same fraction.
+XMPREVN PENV ENB AVDD AVDD sg13_hv_pmos w=60u l=0.4u ng=6
+XMPREV TOPPV HOLDB PENV AVDD sg13_hv_pmos w=60u l=0.4u ng=6
+XRPREVT TOPPV PREV AVSS rppd w=0.5u l=64.18u b=5  ; 200 kOhm, 390u with five bends
+XRPREVB PREV AVSS AVSS rppd w=0.5u l=64.18u b=5
 
 .ends
 

@@ -8,8 +8,8 @@ XMENN ENB EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 * R_z*CLPF must equal the bridge pole R*Cf/2 over the corners, so CLPF is hv
 * PMOS only (same oxide as Cf, no cmim) and R_z is rhigh at the transducer width.
 * The PMOS stays inverted for VCAP from 0.5 to 1.8 V at 3.0 V.
-* Half the 151 pF of the first zero design: a loop run then settles with 3 to
-* 4 us instead of 7 to 10 us, and C2 keeps its pole near 11/(R_z*CLPF).
+* 71 pF sets 1/wc near 3 to 4 us in the lock runs, and C2 keeps its pole near
+* 11/(R_z*CLPF).
 XCLPF AVDD VCAP AVDD AVDD sg13_hv_pmos w=100u l=20u m=8  ; 71 pF at tt, 0.016 mm2
 XRZ VLPF VCAP AVSS rhigh w=2u l=87u b=3  ; 251 kOhm at tt, R_z*CLPF = R*Cf/2 = 17.8 us
 XC2 AVDD VLPF AVDD AVDD sg13_hv_pmos w=84u l=20u m=1  ; 7.5 pF at tt, CLPF/10 against the f/8 ripple

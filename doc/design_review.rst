@@ -170,7 +170,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - H4
      - VSTART spread −13.9 to +10.7% with mismatch and 11 to 33% at the crossings.
      - moderate
-     - The VSTART replica is sixteen separate units of the VCO's V-to-I device on a current that an rhigh sets from AVDD, above a drop on rppd and rhigh, so it follows the VCO's degeneration over the resistor corners and AVDD and no mirror of the reference enters. The replica's own spread fell from 57 to 6 mV peak to peak over four samples (vco bench, four-unit version). The VCO's own mismatch (about ±30 mV of VCTRL at f0) is left and stands in signoff/pending (vstart_mismatch), and so do the crossings (crossing_vstart).
+     - The VSTART replica is sixteen separate units of the VCO's V-to-I device on a current that an rhigh sets from AVDD, above a drop on rppd and rhigh, so it follows the VCO's degeneration over the resistor corners and AVDD and no mirror of the reference enters. The replica's own spread fell from 57 to 6 mV peak to peak over four samples (vco bench, four-unit version). The VCO's own mismatch (about ±30 mV of VCTRL at f0) is left, with no row that binds it (doc/failures.md), and the crossings stand in signoff/pending (crossing_vstart).
      - vco bench row vstart_accuracy at every corner; the mismatch samples in CI print hold_freq_error_pct, −7.58, +10.34, −0.91 and +6.47% in CI; crossings in doc/crossings.md.
    * - H5
      - Three windows of 32 SC periods after lock cost 40% of each lock.
@@ -195,7 +195,7 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
    * - J2
      - With EN low, HOLD is forced high and the bridge's precharge divider drew 17.9 uA at tt.
      - serious
-     - A PMOS on the bridge's ENB (XMPREN) sits in series with XMPRE, so the divider is off while EN is low, and VB's own precharge divider has the same pair (XMPREBN, XMPREB).
+     - A PMOS on the bridge's ENB (XMPREN) sits in series with XMPRE, so the divider is off while EN is low, and VB's own precharge divider has the same pair (XMPREVN, XMPREV).
      - Own row disabled_current (benches/disabled.sp, fll_top with EN low, AVDD current from a transient, at most 0.5 uA at every corner): 0.012 / 0.001 / 0.054 uA in CI. Planted fault tests/faults/loop_cap_bias_gate.patch (the follower bias gate on HOLD) reads 1.1 to 1.4 mA and is caught.
    * - J3
      - The period-error budget did not close with the drawn bridge's switched parasitic.

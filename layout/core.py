@@ -373,7 +373,7 @@ def gm_cell(core):
 REFERENCE_SEGMENT = dict(w=1, l=143.795, b=19)  # a quarter of a 3 MOhm rppd
 TRANSDUCER = dict(w=2, l=68.415, b=19)  # 1412 um of rhigh, bends included
 PRECHARGE = dict(w=0.5, l=64.18, b=2)  # 194 um of rppd, 100 kOhm
-PRECHARGE_B = dict(w=0.5, l=64.18, b=5)  # 390 um of rppd, 200 kOhm
+PRECHARGE_V = dict(w=0.5, l=64.18, b=5)  # 390 um of rppd, 200 kOhm
 
 
 def capacitor(block, x, base):
@@ -423,10 +423,10 @@ def bridge(core):
         ("XMSWR", 40, 0.4, 4, ("TOPR", "ENB", "AVDD")),
         ("XMPREN", 60, 0.4, 6, ("PEN", "ENB", "AVDD")),
         ("XMPRE", 60, 0.4, 6, ("TOPP", "HOLDB", "PEN")),
-        ("XMPREBN", 60, 0.4, 6, ("PEB", "ENB", "AVDD")),
-        ("XMPREB", 60, 0.4, 6, ("TOPPB", "HOLDB", "PEB")),
+        ("XMPREVN", 60, 0.4, 6, ("PENV", "ENB", "AVDD")),
+        ("XMPREV", 60, 0.4, 6, ("TOPPV", "HOLDB", "PENV")),
         ("XTGAP", 0.3, 0.4, 1, ("VA", "HOLDB", "PRE")),
-        ("XTGBP", 0.3, 0.4, 1, ("VB", "HOLDB", "PREB")),
+        ("XTGBP", 0.3, 0.4, 1, ("VB", "HOLDB", "PREV")),
         ("XTG1P", 0.3, 0.4, 1, ("CT", "PH1B", "AVSS")),
         ("XTG2P", 0.3, 0.4, 1, ("VA", "PH2B", "CT")),
     ]
@@ -478,7 +478,7 @@ def bridge(core):
     nmos = [
         ("XMENN", 0.3, 0.45, 1, ("ENB", "EN", "AVSS")),
         ("XTGAN", 0.3, 0.45, 1, ("VA", "HOLD", "PRE")),
-        ("XTGBN", 0.3, 0.45, 1, ("VB", "HOLD", "PREB")),
+        ("XTGBN", 0.3, 0.45, 1, ("VB", "HOLD", "PREV")),
     ]
     x = first
     left = x
@@ -516,9 +516,9 @@ def bridge(core):
     x += 1.5
     x = block.resistor("rppd", nets=("PRE", "AVSS"), x=x, row="below", y=-2.0, **PRECHARGE)
     x += 1.5
-    x = block.resistor("rppd", nets=("TOPPB", "PREB"), x=x, row="below", y=-2.0, **PRECHARGE_B)
+    x = block.resistor("rppd", nets=("TOPPV", "PREV"), x=x, row="below", y=-2.0, **PRECHARGE_V)
     x += 1.5
-    x = block.resistor("rppd", nets=("PREB", "AVSS"), x=x, row="below", y=-2.0, **PRECHARGE_B)
+    x = block.resistor("rppd", nets=("PREV", "AVSS"), x=x, row="below", y=-2.0, **PRECHARGE_V)
     rows = block.rows["below"].dbbox()
     block.tap("ptap1", capacitors_left - 1.0, x + 1.0, rows.bottom - 1.6, "below", "AVSS")
 

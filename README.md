@@ -171,7 +171,7 @@ Wall time of one ngspice run on one core (one thread a run), in the CI run of a2
 | bias_start | 31 s | 36 s | 30 s | |
 | bridge_ceff | 90 s | 84 s | 96 s | 140 us of the bridge alone, and Cf by AC (tsense.toml; 123 / 119 / 140 s in core.toml) |
 | bridge_ceff_physical | 79 s | 70 s | 85 s | the same deck on the corrected netlist |
-| gm_ac | 5 s | 6 s | 6 s | |
+| gm_ac | 5 s | 6 s | 6 s | 5 / 5 / 7 s in core.toml |
 | gm_inject | 43 s | 65 s | 26 s | core.toml |
 | loop_cap | 3 s | 5 s | 3 s | |
 | disabled | 73 s | 80 s | 85 s | 12 us of fll_top with EN low |
@@ -181,7 +181,7 @@ Wall time of one ngspice run on one core (one thread a run), in the CI run of a2
 | lock | 12.0 min | 11.3 min | 13.4 min | two ngspice runs side by side, 113.8 / 121.7 / 108.0 us simulated in all |
 | mismatch, one sample | 10.1 to 12.0 min | | | one run, 50.3 to 57.7 us simulated, 215 us for the four |
 
-The wall times are read from the run folders' file times. The whole-loop runs simulated 559 us in all (locks and R steps 343 us, mismatch samples 215 us), against the plan's 600 us.
+The wall times are read from the run folders' file times. The planted faults rerun their benches on patched copies, 62 s in all for core.toml and 55 s for tsense.toml. The whole-loop runs simulated 559 us in all (locks and R steps 343 us, mismatch samples 215 us), against the plan's 600 us.
 
 The loop cost tracks the PSP device count times the Newton iterations. doc/failures.md records the three attempts to bring it down toward the plan's 6 s a simulated microsecond.
 

@@ -28,7 +28,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   - VB's own precharge divider, CLPF halved to 71 pF with R_z doubled to 251 kOhm and C2 halved, and the run limit cut to 40 us after HOLD. The CI run of a2a8b63 simulated 559 us: 343 us for the three locks with their R steps and 215 us for the four mismatch samples, two of which stopped on the lock rule 33 us after HOLD.
 - **A slow tail on VB.** In the CI run of b0c6618 VB rose 7.6 / 1.8 / 8.6 mV at tt / ss_cold / ff_hot over the 50 us after HOLD, with about 15 us, and the period followed it (0.9% at tt). During HOLD the ring runs off its lock, so VA draws the SC cell's excess current from the shared precharge node, which pulled PRE, and VB with it, 7.6 mV below the Rref divider's own value at tt. Once HOLD fell VB relaxed through Rref and CB, a mode outside the loop that the loop can only follow, and it was the slowest part of every run. Two trials, each a lock at tt, ss_cold and ff_hot (signoff sim benches/loop.toml lock on copies of the tree at 3101a9b):
   - CB cut from 10 to 2 pF (3 us against the divider) removed the tail, but VB then took a 5 mV kick when HOLD fell at ss_cold, the gm cell turned it into a 36 mV step on VLPF, and the period overshot by 0.2%. Not adopted.
-  - VB precharged from a divider of its own (PREB, 2 x 200 kOhm of rppd with switches scaled from XMSWB by the current ratio), which nothing loads. PREB sits 0.042 / 0.042 / 0.045 mV below VB's own value (operating points of the bridge alone), so VB starts right, and CB keeps its 10 pF. Adopted.
+  - VB precharged from a divider of its own (PREV, 2 x 200 kOhm of rppd with switches scaled from XMSWB by the current ratio), which nothing loads. PREV sits 0.042 / 0.042 / 0.045 mV below VB's own value (operating points of the bridge alone), so VB starts right, and CB keeps its 10 pF. Adopted.
   What is left: VA still starts a few mV below VB, and VB dips by 2 to 3 mV in the first 2 us after HOLD falls and relaxes with the same 15 us. We read the dip as charge from the gm cell's input chopper while VA − VB is away from zero; it was not traced further. In the CI run of a2a8b63 the first run at ss_cold still moved by 0.047% in its last window, 38 us after HOLD.
 - **Lock runs far longer than the envelope needs.** The first lock bench stopped at a fixed 60 us plus five envelopes, about 240 us at tt, and a lock at tt took 80 to 100 minutes of one core. The bench now pauses ngspice once every 32 SC periods, stops a lock as soon as three windows after HOLD agree (tools/fll_measure.py, lock_check), and runs the R step, whose two periods must settle to a few 0.001%, as its own make target.
 
@@ -126,7 +126,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## VSTART and the HOLD timer
 
-- **VSTART with mismatch.** The replica's PMOS mirror and its single 1/4 um device spread VSTART by 57 mV peak to peak over four samples. The replica is now four separate units of the VCO's V-to-I device on a current that a 39 MOhm rhigh sets from AVDD, and its own spread is 6 mV. The ring at VSTART still spreads −7.5 to +9.9% in four samples of the loop at tt, which we read as the VCO's own 0.3/4 um mirror diodes (about ±30 mV of VCTRL at f0, not traced). Not mended.
+- **VSTART with mismatch.** The replica's PMOS mirror and its single 1/4 um device spread VSTART by 57 mV peak to peak over four samples. The replica is now four separate units of the VCO's V-to-I device on a current that a 39 MOhm rhigh sets from AVDD, and its own spread is 6 mV. The ring at VSTART still lands −7.58, +10.34, −0.91 and +6.47% off R·C when HOLD falls in the four samples of the CI run of a2a8b63, against +2.85% without mismatch. We read that as the VCO's own 0.3/4 um mirror diodes (about ±30 mV of VCTRL at f0), which was not traced. Not mended. No row binds it, and all four samples lock 23 to 27 us after EN.
 - **VSTART slow to rise after EN.** With four replica units on 63 nA, VSTART rose for over 10 us after EN behind the follower's input gate, and the follower followed it. In the CI run of ae7c627 the precharge took 10.8 / 14.1 / 7.4 us at tt / ss_cold / ff_hot, follower_current read 46 uA at ss_cold against 50 uA (VCAP crossed VSTART/2 while VSTART was still rising), and the ring was still 8.9% slow at ss_cold when HOLD fell. The replica now has sixteen units on 250 nA with every resistor a quarter as long, which moves VSTART by less than 0.1 mV at tt and ss_cold and by 1.1 mV at ff_hot (vstart_accuracy −1.39% there against −1.09%), and brings the precharge to 3.0 / 3.6 / 2.5 us (loop_cap bench, schematic), for 0.6 uW more at tt.
 - **HOLD fell at release at ss_cold.** With equal comparator inputs, cmp sat low while vref and the tail current were still rising when READY rose, so HOLD fell 0.08 us later and latched. XKA is now twice XKB, so cmp starts high, and XDL is weaker.
 - **level_down bench driven from VSTART.** At ss_cold the ring then ran 2% slow and the phase spacing read 25.18% against 24.77% at f0. The deck keeps VCTRL for f0 at the CI corners.
