@@ -185,7 +185,7 @@ The wall times are read from the run folders' file times. The planted faults rer
 
 The loop cost tracks the PSP device count times the Newton iterations. doc/failures.md records the three attempts to bring it down toward the plan's 6 s a simulated microsecond.
 
-CI record: `.ci/run` in a clean clone of a2a8b63 took 23.1 minutes of wall time on 8 cores, with 137 core-minutes (user and system time of its children, which `.ci/run` prints at its end). A last clean-clone run of 509f54b, which renames the VB precharge nets of the bridge and otherwise changes comments and documents, also ended SIGNOFF OPEN for both configurations, in 23.1 minutes and 135 core-minutes on 8 cores, with 559 us of whole-loop runs. Its block and core figures equal those above to the last digit. The renamed nets reorder Magic's netlist, and the loop figures moved within the runs' scatter: period_accuracy +1.339 / +1.240 / +1.508%, r_step 1.009 / 1.008 / 0.994%, period_mismatch +1.328 to +1.442% and analog_power 20.82 uW. A machine with fewer cores takes longer in proportion to the core-minutes.
+CI record: `.ci/run` in a clean clone of a2a8b63 took 23.1 minutes of wall time on 8 cores, with 137 core-minutes (user and system time of its children, which `.ci/run` prints at its end). A last clean-clone run of 509f54b, which renames the VB precharge nets of the bridge and otherwise changes comments and documents, also ended SIGNOFF OPEN for both configurations, in 23.1 minutes and 135 core-minutes on 8 cores, with 559 us of whole-loop runs. Its block and core figures equal those above to the last digit. The renamed nets move some wiring capacitors to other places in Magic's netlist, which it sorts by net name, and the loop figures moved within the runs' scatter: period_accuracy +1.339 / +1.240 / +1.508%, r_step 1.009 / 1.008 / 0.994%, period_mismatch +1.328 to +1.442% and analog_power 20.82 uW. A machine with fewer cores takes longer in proportion to the core-minutes.
 
 ## Files
 
