@@ -42,17 +42,25 @@ CVCO load 0 30f
 
 .control
 * OPERATING POINTS
-* Index k = 2*j + state, with OUT at 1.1, 0.6 and 1.4 V (j) and CK high, then CKB high.
+* Index k = 2*j + state, with OUT at 1.1, 0.6, 1.4 V and the bias block's VSTART
+* (j) and CK high, then CKB high. VSTART is the locked VCTRL, where the loop
+* runs and where the HOLD follower's pair in loop_cap is balanced.
 * The gain is read at 1 uHz, far below the output pole, and gm at 100 Hz from
 * the current into the load, where the loop filter's admittance is far above
 * the cell's own output conductance.
-let gain = vector(6)
-let gm = vector(6)
-let offset = vector(6)
-let supply = vector(6)
-let outv = vector(6)
+* VSTART from a first operating point, kept in the constant plot for the loop
+op
+let vs = v(vstart)
+set vstart_level = $&vs
+setplot const
+let vst = $vstart_level
+let gain = vector(8)
+let gm = vector(8)
+let offset = vector(8)
+let supply = vector(8)
+let outv = vector(8)
 let k = 0
-foreach vout 1.1 0.6 1.4
+foreach vout 1.1 0.6 1.4 $&vst
   alter vref dc = $vout
   foreach state 1 0
     alter vsel dc = $state
@@ -71,7 +79,8 @@ end
 * FIGURES
 let gck = gain[0]
 let gckb = gain[1]
-let dcg = min(gain[0], gain[1])
+let gvst = min(gain[6], gain[7])
+let dcg = min(min(gain[0], gain[1]), gvst)
 let glow = min(gain[2], gain[3])
 let ghigh = min(gain[4], gain[5])
 let gmv = (gm[0] + gm[1])/2
@@ -84,6 +93,8 @@ let outmax = max(outv[0], outv[1])
 echo "dc_gain_db = $&dcg"
 echo "gain_ck_db = $&gck"
 echo "gain_ckb_db = $&gckb"
+echo "gain_vstart_db = $&gvst"
+echo "vstart_v = $&vst"
 echo "gain_out_0v6_db = $&glow"
 echo "gain_out_1v4_db = $&ghigh"
 echo "gm_us = $&gmv"

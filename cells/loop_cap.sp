@@ -43,6 +43,10 @@ XMI2 VCAP VCAP TAIL AVDD sg13_hv_pmos w=100u l=1u
 XMN3 DN DN AVSS AVSS sg13_hv_nmos w=8u l=4u
 XMN4 VCAP DN AVSS AVSS sg13_hv_nmos w=8u l=4u
 XMNOFF DN HOLDB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
+* With HOLD low XMT's subthreshold leakage would still flow through the pair,
+* which steers it into VCAP with a few nS about VSTART, where the loop locks.
+* TAIL held at AVSS cuts both pair devices off; minimum size, it sinks leakage.
+XMTOFF TAIL HOLDB AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u
 
 * WIRE LOADS
 * about 10 um of route at 0.1 fF/um on each inner net, 50 um across CLPF on VCAP
