@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9), in the review of the revised plan (G1 to G5), in the review of the drawn core and the loop in CI (H1 to H7) and in the review of the revised loop plan (J1 to J5). Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F and H rows come from runs, and G and J rows from arithmetic and small loop models on the plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml or signoff/core.toml at the corner given. Rows R1 to G5 quote the clean-clone CI run of da80d05 where they name CI, except R8 and G3, which quote the current loop, and rows H1 to J5 the clean-clone CI run of a2a8b63, whose figures the README records; figures of R1 to G5 that the later loop changed are left as they were measured then. "Not built yet" means the covering part does not exist and the case stands in signoff/pending.
+The table lists the faults found in the plan before design work (R1 to R11), in a second reading of the plan and the specification (S1 to S3), in the review of the first transistor cut (F1 to F9), in the review of the revised plan (G1 to G5), in the review of the drawn core and the loop in CI (H1 to H7), in the review of the revised loop plan (J1 to J5) and in a check of the gm cell's gain where the loop locks (K1). Each comes with the concrete case that shows it. R and S rows were worked by arithmetic on the plan, F, H and K rows come from runs, and G and J rows from arithmetic and small loop models on the plan. The table gives the project's fix and the bench or run that covers it. A run named here is a `signoff sim` or `signoff run` of signoff/tsense.toml or signoff/core.toml at the corner given. Rows R1 to G5 quote the clean-clone CI run of da80d05 where they name CI, except R8 and G3, which quote the current loop, and rows H1 to J5 the clean-clone CI run of a2a8b63 and K1 that of 19b1f55, whose figures the README records; figures of R1 to G5 that the later loop changed are left as they were measured then. "Not built yet" means the covering part does not exist and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The table lists the faults found in the plan before design work (R1 to R11), in 
      - moderate
      - Windows are 16 SC periods, two chopper periods, for the stop rule and for every period figure.
      - Unit tests of lock_check with a known decay; lock bench in CI.
+   * - K1
+     - Follower tail leakage, steered into VCAP near VSTART, cut the gm DC gain to 64.3 dB at ff_hot.
+     - serious
+     - XMTOFF holds TAIL at AVSS while HOLD is low.
+     - gm_ac, OUT at VSTART: 90.9 / 91.6 / 86.6 dB in CI.

@@ -17,7 +17,7 @@ curio-bridge is a resistor-based temperature-to-digital front end for IHP SG13G2
                                                                      └─► PH[8:0] to the counter
 ```
 
-Each block is one hand-written SPICE subcircuit in cells/, and cells/fll_top.sp joins them. Devices on AVDD are sg13_hv only, and resistors and capacitors are the kit's. PH1 of the SC cell is the time both taps are high and PH2 the time both are low, so each gap is two stage delays (2·T/18). HOLD comes from a timer whose time is set by a cap_cmim and an rppd (about 21 us after READY at tt), and it is forced while READY is low. During HOLD a follower precharges the filter's capacitor node to VSTART, which a replica of the VCO's V-to-I device sets near the VCTRL that gives f0 = 1/(R·C), so the ring starts near the locked period. During HOLD a switched 200 kOhm divider holds VA at AVDD/2, and a second divider of 400 kOhm that nothing else loads holds VB at the Rref divider's own value, so the loop closes with the bridge near balance. Both dividers are off while EN is low. Note that PH[k] at the level-down output is the complement of ring node P[k].
+Each block is one hand-written SPICE subcircuit in cells/, and cells/fll_top.sp joins them. Devices on AVDD are sg13_hv only, and resistors and capacitors are the kit's. PH1 of the SC cell is the time both taps are high and PH2 the time both are low, so each gap is two stage delays (2·T/18). HOLD comes from a timer whose time is set by a cap_cmim and an rppd (about 21 us after READY at tt), and it is forced while READY is low. During HOLD a follower precharges the filter's capacitor node to VSTART, which a replica of the VCO's V-to-I device sets near the VCTRL that gives f0 = 1/(R·C), so the ring starts near the locked period. After HOLD the follower's tail is held at AVSS, so its cut-off pair does not load that node near VSTART, where the loop locks. During HOLD a switched 200 kOhm divider holds VA at AVDD/2, and a second divider of 400 kOhm that nothing else loads holds VB at the Rref divider's own value, so the loop closes with the bridge near balance. Both dividers are off while EN is low. Note that PH[k] at the level-down output is the complement of ring node P[k].
 
 The loop filter is CLPF (71 pF of hv PMOS at tt) in series with R_z (251 kOhm of rhigh), with C2 (7.5 pF) across both. R_z follows R and CLPF follows Cf over the corners, because both pairs are the same kind of device, so the zero stays on the bridge pole and the loop gain is close to ωc/s. A lock or an R step then settles with about 3 us at tt instead of the R·Cf envelope of 22 to 47 us.
 
@@ -31,23 +31,23 @@ Every block is a transistor circuit, simulated at tt, ss_cold and ff_hot. In CI 
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of commit a2a8b63, with an empty HOME and a read-only shared/ beside it. That run ended SIGNOFF OPEN for both configurations after 23.1 minutes on 8 cores and 137 core-minutes. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs). Level says which netlist the bench simulated: the drawn bridge and gm_cell extracted (with the other blocks schematic, with estimated wire loads), or schematic throughout.
+The figures come from `.ci/run` in a clean clone of commit 19b1f55, with an empty HOME and a read-only shared/ beside it. That run ended SIGNOFF OPEN for both configurations after 19.4 minutes on 8 cores and 116 core-minutes. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −20 C, res/cap wcs), ff_hot (ff, 3.6 V, 110 C, res/cap bcs). Level says which netlist the bench simulated: the drawn bridge and gm_cell extracted (with the other blocks schematic, with estimated wire loads), or schematic throughout.
 
 | Row | Limit | Level | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_typical: the whole circuit locks from enable | locked | extracted core | 1 | | | met |
 | function_corners: locks and balances the bridge | locked | extracted core | 1 | 1 | 1 | met |
-| analog_power: AVDD power while locked | at most 26 uW | extracted core | 20.83 | | | met |
-| period_accuracy: locked period against R·C, before trim | −2 to 2 % | extracted core | +1.348 | +1.239 | +1.499 | met |
-| r_step: period step for a 1% R step | 0.97 to 1.03 % | extracted core | 1.0160 | 0.9960 | 1.0143 | met, with the runs not settled to 0.002% (Loop dynamics) |
-| period_mismatch: locked period with mismatch, 4 samples | −2 to 2 % | extracted core | +1.340 to +1.424 | | | met |
-| gm_dc_gain: gm cell DC gain, choppers held | at least 70 dB | extracted gm_cell | 91.86 | 92.38 | 87.13 | met (both configurations) |
-| chopper_injection: DC current into the worse gm input | at most 0.5 nA | extracted gm_cell (core.toml) | 0.019 | 0.010 | 0.050 | met (own row) |
+| analog_power: AVDD power while locked | at most 26 uW | extracted core | 20.82 | | | met |
+| period_accuracy: locked period against R·C, before trim | −2 to 2 % | extracted core | +1.371 | +1.246 | +1.525 | met |
+| r_step: period step for a 1% R step | 0.97 to 1.03 % | extracted core | 0.9785 | 0.9962 | 0.9965 | met, with the runs not settled to 0.002% (Loop dynamics) |
+| period_mismatch: locked period with mismatch, 4 samples | −2 to 2 % | extracted core | +1.302 to +1.401 | | | met |
+| gm_dc_gain: gm cell DC gain, choppers held, the smaller with OUT at 1.1 V and at VSTART | at least 70 dB | extracted gm_cell | 90.88 | 91.58 | 86.64 | met (both configurations) |
+| chopper_injection: DC current into the worse gm input | at most 0.5 nA | extracted gm_cell (core.toml) | 0.019 | 0.009 | 0.050 | met (own row) |
 | switched_cap: C_eff against C | −1 to 1 % | extracted bridge | 1.479 | 1.362 | 1.599 | pending, tool: (own row) |
 | switched_cap_physical: the same, less the cap_cmim plate terms | −1 to 1 % | extracted bridge, corrected | 0.745 | 0.701 | 0.783 | met (own row, stands in) |
 | shunt_cap: Cf/C, smallest over VA 1.2 to 2.1 V | at least 60 | kit copies of the bridge devices | 69.1 | 60.8 | 79.1 | met (own row) |
 | disabled_current: fll_top AVDD current with EN low | at most 0.5 uA | extracted core | 0.012 | 0.001 | 0.054 | met (own row) |
-| zero_tracking: R_z·CLPF over R·Cf/2 | 0.95 to 1.05 | schematic | 1.0065 | 1.0111 | 1.0018 | met (own row) |
+| zero_tracking: R_z·CLPF over R·Cf/2 | 0.95 to 1.05 | schematic | 1.0065 | 1.0111 | 1.0023 | met (own row) |
 | precharge: VLPF within 5 mV of VSTART after EN, HOLD asserted | at most 15 us | schematic | 2.34 | 2.84 | 2.01 | met (own row) |
 | follower_current: HOLD follower into the filter | at least 50 uA | schematic | 851 | 396 | 1249 | met (own row) |
 | disabled_vlpf: VLPF at enable after a start at AVDD | at most 50 mV | schematic | 0.000 | 0.000 | 0.001 | met (own row) |
@@ -55,8 +55,8 @@ The figures come from `.ci/run` in a clean clone of commit a2a8b63, with an empt
 | transducer_choice: rhigh TC over rppd TC | at least 1 | kit models | 12.1 | 12.1 | 12.1 | met (own row) |
 | vco_f0_control: VCTRL at f0 = 1/(R·C) | 0.6 to 1.4 V | schematic | 0.854 | 0.899 | 0.813 | met (own row) |
 | vco_current: VCO current at f0 | at most 1.3 uA, tt | schematic | 1.12 | | | met (own row) |
-| vstart_accuracy: ring frequency at VSTART against 1/(R·C) | −5 to 5 % | schematic | +2.47 | −2.04 | −1.39 | met (own row) |
-| phase_spacing: 18 level-down transitions against T/18 | at most 25 % | schematic | 22.5 | 24.9 | 15.2 | met (own row) |
+| vstart_accuracy: ring frequency at VSTART against 1/(R·C) | −5 to 5 % | schematic | +2.47 | −2.04 | −1.46 | met (own row) |
+| phase_spacing: 18 level-down transitions against T/18 | at most 25 % | schematic | 22.3 | 24.5 | 15.0 | met (own row) |
 | dvdd_current: level_down DVDD current at f0 | at most 2 uA, tt | schematic | 1.21 | | | met (own row) |
 | hold_time: HOLD after READY | 15 to 35 us | schematic | 20.7 | 25.1 | 16.9 | met (own row) |
 | hold_restart: HOLD after EN low and high again | 15 to 35 us | schematic | 20.5 | 24.7 | 16.8 | met (own row) |
@@ -69,19 +69,19 @@ The locks in that run, with the drawn core:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| period against R·C (ns) | 509.96 / 503.18 | 778.86 / 769.33 | 284.19 / 280.00 |
-| VA − VB over the last window (mV) | −1.07 | +0.39 | −0.12 |
-| VB (mV), extracted core / schematic core | 1648.72 / 1649.27 | 1498.74 / 1499.36 | 1798.80 / 1799.36 |
-| AVDD / DVDD power (uW) | 20.83 / 1.47 | 12.12 / 0.56 | 41.26 / 4.01 |
+| period against R·C (ns) | 510.08 / 503.18 | 778.92 / 769.33 | 284.27 / 280.00 |
+| VA − VB over the last window (mV) | −0.97 | +0.50 | −0.02 |
+| VB (mV), extracted core / schematic core | 1648.73 / 1649.27 | 1498.74 / 1499.36 | 1798.81 / 1799.36 |
+| AVDD / DVDD power (uW) | 20.82 / 1.47 | 12.12 / 0.56 | 41.24 / 3.98 |
 | HOLD fell after EN (us) | 14.9 | 18.8 | 12.0 |
-| ring against 1/(R·C) when HOLD fell (%) | +2.85 | −1.71 | −0.91 |
-| lock time from EN (us) | 26.2 | 27.0 | 15.4 |
+| ring against 1/(R·C) when HOLD fell (%) | +2.84 | −1.71 | −0.91 |
+| lock time from EN (us) | 26.2 | 27.0 | 17.7 |
 | simulated, both runs (us) | 113.8 | 121.7 | 108.0 |
-| CPU of one core a simulated microsecond after HOLD (s) | 9.3 | 8.1 | 11.2 |
+| CPU of one core a simulated microsecond after HOLD (s) | 7.4 | 6.3 | 9.2 |
 
-The schematic-core column of VB comes from the same lock bench with `--schematic` on the circuits of a2a8b63 (`signoff sim signoff/tsense.toml lock --schematic` in a copy of the tree, outside CI), where the period errors were −0.063 / −0.073 / −0.005% and the R step 0.998 / 0.996 / 0.996%. VB on the extracted core is within 0.7 mV of it at every corner, so the drawn gm_cell no longer moves the bridge (−5.9 and −15.4 mV at ss_cold and ff_hot with the first drawing), and what is left of the period error on the extracted core is C_eff of the extracted bridge (+1.48 / +1.36 / +1.60%).
+The schematic-core column of VB comes from the same lock bench with `--schematic` on the circuits of a2a8b63, before the follower's tail was held at AVSS after HOLD (`signoff sim signoff/tsense.toml lock --schematic` in a copy of the tree, outside CI), where the period errors were −0.063 / −0.073 / −0.005% and the R step 0.998 / 0.996 / 0.996%. VB on the extracted core is within 0.7 mV of it at every corner, so the drawn gm_cell no longer moves the bridge (−5.9 and −15.4 mV at ss_cold and ff_hot with the first drawing), and what is left of the period error on the extracted core is C_eff of the extracted bridge (+1.48 / +1.36 / +1.60%).
 
-The mismatch samples in the same run (tt, extracted core) had period errors of +1.424, +1.363, +1.340 and +1.352% against R·C of their own instances. The ring at VSTART was −7.58, +10.34, −0.91 and +6.47% off R·C when HOLD fell. Samples 1 and 4 met the stop rule and ended 33 us after HOLD. Samples 2 and 3 ran to their limit 40 us after HOLD, because their last window-to-window change (0.034% and 0.016%) or the change over two windows stayed above the rule's 0.03% and 0.06%. All four locked 23 to 27 us after EN and ended with the period within 0.02% a window and VA − VB within 3.3 mV, which the locked figure reads as locked. The samples simulated 50.4, 57.7, 56.7 and 50.3 us, 215 us in all.
+The mismatch samples in the same run (tt, extracted core) had period errors of +1.302, +1.401, +1.315 and +1.330% against R·C of their own instances. The ring at VSTART was +1.47, −5.49, +2.10 and +5.72% off R·C when HOLD fell. These are other draws than in earlier runs, since the follower's tail switch added a device to fll_top and the fixed seed now deals the mismatch out differently. Samples 3 and 4 met the lock rule and ended 34 us after HOLD. Samples 1 and 2 ran to their limit 40 us after HOLD, because the rule did not hold at any pause before it. All four locked 24 to 28 us after EN and ended with VA − VB within 2.3 mV, which the locked figure reads as locked. The samples simulated 56.9, 57.6, 50.3 and 50.3 us, 215 us in all.
 
 signoff/tsense.toml carries two planted circuit faults, and both were caught in that run: the discharge device of loop_cap gated by EN instead of ENB (tests/faults/loop_cap_discharge_gate.patch, by disabled_vlpf) and the follower bias gate on HOLD instead of VBN (tests/faults/loop_cap_bias_gate.patch, by disabled_current).
 
@@ -96,16 +96,16 @@ rhigh has the larger temperature coefficient in magnitude, so it is the transduc
 
 ## Loop dynamics
 
-The lock bench writes the period of every window of 16 SC periods after HOLD falls (fll_windows_a.txt and fll_windows_b.txt in its run folder). doc/lock_windows.md has the windows of both runs at tt from the CI run, and the bench prints period_reversals, the number of turns of that sequence larger than 0.002%, as the stand-in for the loop's phase margin until the model exists. It read 1 / 0 / 1 at tt / ss_cold / ff_hot in CI, one overshoot of 0.007% at tt and a dip of 0.05% at ff_hot, and no run rang. Once settled, successive windows still differ by 10 to 90 ppm, so a run seldom holds within the 0.002% of the stop rule and most end at their limit 40 us after HOLD. The R step is then known to about 1.5% of itself.
+The lock bench writes the period of every window of 16 SC periods after HOLD falls (fll_windows_a.txt and fll_windows_b.txt in its run folder). doc/lock_windows.md has the windows of both runs at tt from the CI run, and the bench prints period_reversals, the number of turns of that sequence larger than 0.002%, as the stand-in for the loop's phase margin until the model exists. It read 0 / 0 / 1 at tt / ss_cold / ff_hot in CI, one dip of 0.06% at ff_hot, and no run rang. From 16 us after HOLD on, the windows at tt still move by up to 0.047% in this run, part of it the tail of VB's 15 us relaxation, and the last change between windows is 99 and 438 ppm in the two runs. The loop before the follower's tail switch behaves alike: the run of a2a8b63 moved by up to 0.065% with last changes of 90 and 14 ppm, and the circuits of 509f54b rerun at tt outside CI (`signoff sim signoff/tsense.toml lock --corner tt` in a copy of the tree, which gave that CI run's figures to the last digit, R step 1.0089%) moved by up to 0.056% with last changes of 269 and 101 ppm. A run therefore seldom holds within the 0.002% of the stop rule, and every lock run of this CI run ended at its limit 40 us after HOLD. The R step is known to about 2% of itself: the clean-clone runs of a2a8b63, 509f54b and 19b1f55 read 1.016, 1.009 and 0.979% at tt. Where the scatter comes from was not traced.
 
 The loop filter figures come from the loop_cap bench in the same run. It reads CLPF, R_z and C2 by AC on an enabled copy of the cell, and R·Cf/2 from copies of the bridge's transducer and Cf at VA = AVDD/2.
 
 | Filter figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CLPF at VLPF = 0.85 V (pF) | 71.3 | 68.9 | 73.6 |
+| CLPF at VLPF = 0.85 V (pF) | 71.3 | 68.9 | 73.7 |
 | R_z (kOhm) | 251.5 | 349.7 | 155.3 |
-| C2 (pF) | 7.65 | 7.40 | 7.89 |
-| R_z·CLPF (us) | 17.94 | 24.10 | 11.44 |
+| C2 (pF) | 7.66 | 7.40 | 7.90 |
+| R_z·CLPF (us) | 17.94 | 24.10 | 11.45 |
 | R·Cf/2 (us) | 17.82 | 23.84 | 11.42 |
 
 ## Drawn core
@@ -145,7 +145,7 @@ Every loop run keeps gear, the default tolerances and a 1 ns maximum step. The 0
 
 ## Crossings
 
-Each block bench was run once at the five crossings (ss at 110 C, ff at −20 C and at 110 C with AVDD at 3.0 V, ff MOS with res and cap wcs, ss MOS with res and cap bcs) outside CI. doc/crossings.md has every figure and the runs that made them. loop_cap, vco and level_down were rerun on the circuits of a2a8b63, and the other benches' crossing figures come from earlier rounds. bias_start, vco (apart from VSTART), level_down (apart from ff_cold_low), clock_gen (apart from ff_cold_low) and loop_cap held their rows, and the HOLD timer now spans 16.5 to 25.7 us against its 15 to 35 us rows. Three things did not hold, and are listed in signoff/pending:
+Each block bench was run once at the five crossings (ss at 110 C, ff at −20 C and at 110 C with AVDD at 3.0 V, ff MOS with res and cap wcs, ss MOS with res and cap bcs) outside CI. doc/crossings.md has every figure and the runs that made them. gm_ac and loop_cap were rerun on the circuits of 19b1f55, vco and level_down on those of a2a8b63, and the other benches' crossing figures come from earlier rounds. bias_start, gm_ac (85.4 to 92.8 dB with OUT at VSTART as well), vco (apart from VSTART), level_down (apart from ff_cold_low), clock_gen (apart from ff_cold_low) and loop_cap held their rows, and the HOLD timer now spans 16.5 to 25.7 us against its 15 to 35 us rows. Three things did not hold, and are listed in signoff/pending:
 
 - VSTART lands −15.3 to +18.0% off 1/(R·C) at the crossings, because the cap_cmim corner moves f0 by about 10% and no DC replica follows it.
 - level_down spaces the phases 32.8% off T/18 at ff_cold_low, where the ring's own spread is 37.9%.
@@ -163,29 +163,29 @@ Runs kept out of CI take their benches from benches/loop.toml, without CI's time
 
 ## Bench costs
 
-Wall time of one ngspice run on one core (one thread a run), in the CI run of a2a8b63 with all benches sharing the 8 cores.
+Wall time of one ngspice run on one core (one thread a run), in the CI run of 19b1f55 with all benches sharing the 8 cores.
 
 | Bench | tt | ss_cold | ff_hot | Notes |
 |---|---|---|---|---|
 | transducer | under 1 s | under 1 s | under 1 s | operating points only |
-| bias_start | 31 s | 36 s | 30 s | |
-| bridge_ceff | 90 s | 84 s | 96 s | 140 us of the bridge alone, and Cf by AC (tsense.toml; 123 / 119 / 140 s in core.toml) |
-| bridge_ceff_physical | 79 s | 70 s | 85 s | the same deck on the corrected netlist |
-| gm_ac | 5 s | 6 s | 6 s | 5 / 5 / 7 s in core.toml |
-| gm_inject | 43 s | 65 s | 26 s | core.toml |
-| loop_cap | 3 s | 5 s | 3 s | |
-| disabled | 73 s | 80 s | 85 s | 12 us of fll_top with EN low |
-| vco | 217 s | 219 s | 165 s | ring with the real level_down and the clock_gen tap stages |
-| level_down | 50 s | 47 s | 57 s | 0.5 ns maximum step |
-| clock_gen | 295 s | 273 s | 327 s | two clock_gen and bias pairs |
-| lock | 12.0 min | 11.3 min | 13.4 min | two ngspice runs side by side, 113.8 / 121.7 / 108.0 us simulated in all |
-| mismatch, one sample | 10.1 to 12.0 min | | | one run, 50.3 to 57.7 us simulated, 215 us for the four |
+| bias_start | 24 s | 27 s | 26 s | |
+| bridge_ceff | 71 s | 78 s | 80 s | 140 us of the bridge alone, and Cf by AC (tsense.toml; 103 / 96 / 113 s in core.toml) |
+| bridge_ceff_physical | 71 s | 63 s | 73 s | the same deck on the corrected netlist |
+| gm_ac | 8 s | 8 s | 6 s | four OUT levels; 5 / 4 / 4 s in core.toml |
+| gm_inject | 34 s | 55 s | 22 s | core.toml |
+| loop_cap | 4 s | 4 s | 3 s | |
+| disabled | 72 s | 61 s | 57 s | 12 us of fll_top with EN low |
+| vco | 194 s | 196 s | 150 s | ring with the real level_down and the clock_gen tap stages |
+| level_down | 44 s | 42 s | 51 s | 0.5 ns maximum step |
+| clock_gen | 263 s | 240 s | 291 s | two clock_gen and bias pairs |
+| lock | 10.0 min | 9.4 min | 11.1 min | two ngspice runs side by side, 113.8 / 121.7 / 108.0 us simulated in all |
+| mismatch, one sample | 8.4 to 9.9 min | | | one run, 50.3 to 57.6 us simulated, 215 us for the four |
 
-The wall times are read from the run folders' file times. The planted faults rerun their benches on patched copies, 62 s in all for core.toml and 55 s for tsense.toml. The whole-loop runs simulated 559 us in all (locks and R steps 343 us, mismatch samples 215 us), against the plan's 600 us.
+The wall times are read from the run folders' file times. The planted faults rerun their benches on patched copies, 57 s in all for core.toml and 44 s for tsense.toml. The whole-loop runs simulated 559 us in all (locks and R steps 343 us, mismatch samples 215 us), against the plan's 600 us.
 
 The loop cost tracks the PSP device count times the Newton iterations. doc/failures.md records the three attempts to bring it down toward the plan's 6 s a simulated microsecond.
 
-CI record: `.ci/run` in a clean clone of a2a8b63 took 23.1 minutes of wall time on 8 cores, with 137 core-minutes (user and system time of its children, which `.ci/run` prints at its end). A last clean-clone run of 509f54b, which renames the VB precharge nets of the bridge and otherwise changes comments and documents, also ended SIGNOFF OPEN for both configurations, in 23.1 minutes and 135 core-minutes on 8 cores, with 559 us of whole-loop runs. Its block and core figures equal those above to the last digit. The renamed nets move some wiring capacitors to other places in Magic's netlist, which it sorts by net name, and the loop figures moved within the runs' scatter: period_accuracy +1.339 / +1.240 / +1.508%, r_step 1.009 / 1.008 / 0.994%, period_mismatch +1.328 to +1.442% and analog_power 20.82 uW. A machine with fewer cores takes longer in proportion to the core-minutes.
+CI record: `.ci/run` in a clean clone of 19b1f55 took 19.4 minutes of wall time on 8 cores, with 116 core-minutes (user 6907 s and system 29 s of its children, which `.ci/run` prints at its end), with 559 us of whole-loop runs. The clean-clone runs of a2a8b63 and 509f54b, on the loop before the follower's tail switch, took 23.1 minutes and 135 to 137 core-minutes on the same 8 cores; the loop cost 7.4 / 6.3 / 9.2 s of one core a simulated microsecond after HOLD in this run against 9.3 / 8.1 / 11.2 s in the run of a2a8b63, for the same simulated time. The loop of 509f54b rerun at tt outside CI on the same day cost 7.0 s, so we read the difference as the machine's load, not the circuit's. A machine with fewer cores takes longer in proportion to the core-minutes.
 
 ## Files
 

@@ -18,9 +18,9 @@ Every bench at every crossing is
 
     make crossings
 
-The figures come from three rounds:
+The figures come from four rounds:
 
-- bridge_ceff, gm_ac and loop_cap ran on the circuits of e6bf5ca, two at a time (build/crossings/blocks). loop_cap has been redesigned since, with the smaller filter and the zero, and was rerun once for precharge and zero_tracking (see loop_cap below). bridge_ceff and gm_ac were not rerun on the drawn cells of this revision.
+- bridge_ceff ran on the circuits of e6bf5ca, two benches at a time (build/crossings/blocks), and was not rerun on the drawn cells of this revision. gm_ac and loop_cap of that round have been rerun since (the last round below).
 - bias_start, vco, level_down and clock_gen were rerun one bench at a time with `signoff sim benches/crossings.toml BENCH --corner ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs -j 1` on the working tree that follows 517977c, with the R·C HOLD timer in clock_gen, the rhigh VSTART replica in bias, and loop_cap in place of the 600 pF stand-in on VCTRL in the vco and level_down benches (build/timing/x_vco, x_ld, x_ld2 and x_clock_gen). The cells that these runs read had these md5sums:
 
 | File | md5sum |
@@ -31,7 +31,9 @@ The figures come from three rounds:
 | cells/level_down.sp | 156ef119a430f04972ae6eadeb7a0d6a |
 | cells/loop_cap.sp | 099490cca914a5a27112314c03fb7523 |
 
-- loop_cap, vco and level_down were rerun on the circuits of a2a8b63, with the halved loop filter, the sixteen-unit VSTART replica and the level_down bench at a 0.5 ns maximum step, with `signoff sim benches/crossings.toml loop_cap vco level_down --corner ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs -j 7` in a copy of the tree. Their tables below are from that round. The cells had these md5sums: cells/loop_cap.sp 6973ef172997c39b6deb3eba32956fed, cells/bias.sp 8004359bc1c3f696d3d5030b3bf97598, cells/vco.sp and cells/level_down.sp as above.
+- loop_cap, vco and level_down were rerun on the circuits of a2a8b63, with the halved loop filter, the sixteen-unit VSTART replica and the level_down bench at a 0.5 ns maximum step, with `signoff sim benches/crossings.toml loop_cap vco level_down --corner ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs -j 7` in a copy of the tree. The vco and level_down tables below are from that round, and loop_cap was rerun since (the last round). The cells had these md5sums: cells/loop_cap.sp 6973ef172997c39b6deb3eba32956fed, cells/bias.sp 8004359bc1c3f696d3d5030b3bf97598, cells/vco.sp and cells/level_down.sp as above.
+
+- gm_ac and loop_cap were rerun on the circuits of 19b1f55, where the HOLD follower's tail is held at AVSS while HOLD is low and gm_ac also reads the gain with OUT at the bias block's VSTART, with `signoff sim benches/crossings.toml gm_ac loop_cap --corner ss_hot,ff_cold_low,ff_hot_low,ff_res_wcs,ss_res_bcs -j 5` in the clean clone of its CI run. Their tables below are from that round. The cells had these md5sums: cells/loop_cap.sp b3a537a32802478ef87bb0de5c31c69d, cells/gm_cell.sp f04cf583a8f1f82b83d5d15039543d10, cells/bias.sp as in the round before. With the circuits of d0807d5 and the same gm_ac, the gain at VSTART read 69.02 / 91.81 / 64.27 / 62.15 / 92.76 dB in the same corner order (doc/failures.md).
 
 bias_start and clock_gen were not rerun on the sixteen-unit replica, which moved VSTART by 0.03 / 0.05 / 1.1 mV (tt / ss_cold / ff_hot) in the vco bench at the CI corners.
 
@@ -41,7 +43,7 @@ bias_start and clock_gen were not rerun on the sixteen-unit replica, which moved
 |---|---|---|
 | bias_start | bias_startup | held at every crossing |
 | bridge_ceff | switched_cap, shunt_cap | held at every crossing |
-| gm_ac | gm_dc_gain | held at every crossing |
+| gm_ac | gm_dc_gain | held at every crossing, with OUT at VSTART as well (85.4 to 92.8 dB) |
 | loop_cap | precharge, disabled_vlpf, follower_current, zero_tracking | held at every crossing |
 | vco | vco_f0_control, vstart_accuracy | vco_f0_control held. vstart_accuracy missed at all five, from −15.3 to +18.0 % |
 | level_down | phase_spacing | held at four crossings. At ff_cold_low the run goes through and misses with 32.8 % |
@@ -77,38 +79,42 @@ Figures outside a binding row are in bold in the tables. Rows marked "tt only" b
 
 ### gm_ac
 
+dc_gain_db is the smaller of the gains with OUT at 1.1 V and at VSTART, in both chopper states. The other figures are taken with OUT at 1.1 V.
+
 | Figure | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
 |---|---|---|---|---|---|---|---|
-| dc_gain_db | gm_dc_gain | at least 70 dB | 86.45 | 93.07 | 86.79 | 86.47 | 93.55 |
-| gain_ck_db |  |  | 86.45 | 93.07 | 86.79 | 86.47 | 93.55 |
-| gain_ckb_db |  |  | 86.45 | 93.07 | 86.79 | 86.47 | 93.55 |
-| gain_out_0v6_db |  |  | 83.33 | 90.29 | 78.88 | 76.37 | 90.54 |
-| gain_out_1v4_db |  |  | 89.01 | 93.78 | 87.3 | 87.02 | 94.34 |
-| gm_us |  |  | 6.403 | 6.601 | 6.109 | 5.436 | 8.12 |
+| dc_gain_db | gm_dc_gain | at least 70 dB | 87.6 | 91.86 | 85.75 | 85.37 | 92.76 |
+| gain_ck_db |  |  | 88.59 | 93.06 | 86.98 | 86.36 | 93.55 |
+| gain_ckb_db |  |  | 88.59 | 93.06 | 86.98 | 86.36 | 93.55 |
+| gain_vstart_db |  |  | 87.6 | 91.86 | 85.75 | 85.37 | 92.76 |
+| vstart_v |  |  | 0.7894 | 0.8143 | 0.7091 | 0.7744 | 0.9091 |
+| gain_out_0v6_db |  |  | 86.21 | 90.29 | 84.95 | 84.26 | 90.54 |
+| gain_out_1v4_db |  |  | 88.96 | 93.78 | 87.22 | 86.77 | 94.34 |
+| gm_us |  |  | 6.18 | 6.791 | 6.233 | 5.708 | 7.702 |
 | supply_ua |  |  | 0.7432 | 0.5217 | 0.7287 | 0.6545 | 0.6145 |
-| offset_ck_mv |  |  | -0.003855 | 0.01278 | 0.01424 | 0.008832 | 0.009356 |
-| offset_ckb_mv |  |  | -0.003858 | 0.01278 | 0.01425 | 0.008824 | 0.009356 |
-| offset_mv |  |  | -0.003856 | 0.01278 | 0.01425 | 0.008828 | 0.009356 |
+| offset_ck_mv |  |  | -0.003803 | 0.01277 | 0.01368 | 0.007392 | 0.009353 |
+| offset_ckb_mv |  |  | -0.003803 | 0.01277 | 0.01368 | 0.007392 | 0.009353 |
+| offset_mv |  |  | -0.003803 | 0.01277 | 0.01368 | 0.007392 | 0.009353 |
 | out_min_v |  |  | 1.1 | 1.1 | 1.1 | 1.1 | 1.1 |
 | out_max_v |  |  | 1.1 | 1.1 | 1.1 | 1.1 | 1.1 |
 
 ### loop_cap
 
-The halved loop filter held every row at every crossing. The precharge stays at least 13.8 us shorter than the shortest HOLD at a crossing (16.55 us at ss_res_bcs).
+loop_cap held every row at every crossing, with the follower's tail held at AVSS while HOLD is low. The precharge stays at least 13.8 us shorter than the shortest HOLD at a crossing (16.55 us at ss_res_bcs).
 
 | Figure | Row | Limit | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
 |---|---|---|---|---|---|---|---|
-| precharge_us | precharge | at most 15 us | 2.289 | 2.303 | 2.364 | 2.676 | 2.025 |
+| precharge_us | precharge | at most 15 us | 2.289 | 2.303 | 2.364 | 2.676 | 1.956 |
 | vlpf_at_enable_mv | disabled_vlpf | at most 50 mV | 0.0005 | 0.0000 | 0.0009 | 0.0010 | 0.0000 |
 | precharge_error_mv |  |  | 2.689 | 0.9771 | 2.852 | 2.023 | 1.091 |
-| follower_ua | follower_current | at least 50 uA | 512.1 | 739.8 | 759.0 | 1262.2 | 391.2 |
-| clpf_pf |  |  | 68.23 | 74.12 | 73.36 | 73.61 | 68.92 |
+| follower_ua | follower_current | at least 50 uA | 512.1 | 739.9 | 759.0 | 1262.4 | 391.5 |
+| clpf_pf |  |  | 68.24 | 74.12 | 73.41 | 73.69 | 68.92 |
 | rz_kohm |  |  | 207.1 | 279.8 | 207.1 | 258.9 | 209.9 |
-| c2_pf |  |  | 7.324 | 7.947 | 7.871 | 7.896 | 7.397 |
-| tau_ratio | zero_tracking | 0.95 to 1.05 | 1.016 | 1.005 | 1.009 | 1.001 | 1.011 |
+| c2_pf |  |  | 7.332 | 7.953 | 7.877 | 7.902 | 7.403 |
+| tau_ratio | zero_tracking | 0.95 to 1.05 | 1.017 | 1.005 | 1.010 | 1.002 | 1.011 |
 | hold_current_ua |  |  | 102.7 | 79.92 | 103.1 | 95.32 | 90.31 |
-| off_current_na |  |  | 0.5506 | 0.1238 | 0.9178 | 1.022 | 0.2614 |
-| vlpf_drift_mv |  |  | 0.1013 | 0.0515 | 0.1019 | 0.1366 | 0.0306 |
+| off_current_na |  |  | 0.8609 | 0.1104 | 1.777 | 2.500 | 0.0695 |
+| vlpf_drift_mv |  |  | 0.0030 | −0.0618 | −0.0150 | −0.0374 | −0.0235 |
 
 ### vco
 
@@ -198,13 +204,13 @@ At ff_cold_low the clock_gen bench stopped with "timestep too small" 16.7 us int
 
 ## Cost
 
-Time of one ngspice run on one core, in seconds, with the machine shared by other runs. The figures of bias_start, bridge_ceff and gm_ac are from the e6bf5ca round, and loop_cap from the a2a8b63 round.
+Time of one ngspice run on one core, in seconds, with the machine shared by other runs. The figures of bias_start and bridge_ceff are from the e6bf5ca round, and gm_ac and loop_cap from the 19b1f55 round.
 
 | Bench | ss_hot | ff_cold_low | ff_hot_low | ff_res_wcs | ss_res_bcs |
 |---|---|---|---|---|---|
 | bias_start | 33 | 28 | 34 | 33 | 32 |
 | bridge_ceff | 59 | 57 | 58 | 50 | 52 |
-| gm_ac | 7 | 5 | 5 | 6 | 7 |
-| loop_cap | 3 | 2 | 3 | 3 | 4 |
+| gm_ac | 5 | 5 | 4 | 4 | 5 |
+| loop_cap | 2 | 2 | 2 | 3 | 3 |
 
 In the round on the new circuits, one run at a time with up to seven other simulations sharing the machine, the five vco runs took 19 minutes of wall time, the five clock_gen runs 25 minutes (the one at ff_cold_low stopped after about a minute), the five level_down runs 3 minutes and the five bias_start runs under 5 minutes. In the a2a8b63 round, seven at a time, a vco run took 161 to 210 s and a level_down run at the 0.5 ns step 41 to 55 s.

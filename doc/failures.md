@@ -63,7 +63,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Slow precharge.** The follower's small input pair (w=20u l=2u) left the last few hundred millivolts to a time constant of about 5 us, 19.1 us at ss_cold. A w=100u l=1u pair brings it to 7.4 us with the same tail.
 - **Precharge measure blind to a stuck VLPF.** The first bench measured the first crossing of VLPF near VSTART, which passed a VLPF that overshot or never arrived. It now takes the last crossing of the 5 mV band and counts an error left at the end of HOLD as the whole window.
-- **Gain lost at the locked VCTRL.** With HOLD low the follower's tail XMT was off only in that its gate sat at AVDD. At 110 C its subthreshold leakage, a few tenths of a nA, still flowed through the pair, and near VCAP = VSTART, where the pair is balanced and the loop locks, the pair steered it into VCAP with about 4 nS. gm_ac held OUT at 1.1, 0.6 and 1.4 V, where the pair is fully steered, and read 87.1 dB at ff_hot. With OUT at VSTART it reads 64.3 dB at ff_hot on the extracted gm_cell, and 69.0 / 64.3 / 62.2 dB at ss_hot / ff_hot_low / ff_res_wcs on the schematic, against 70 dB (`signoff sim` of gm_ac in a copy of d0807d5 with the VSTART level added to the bench). A minimum NMOS, XMTOFF, now holds TAIL at AVSS while HOLD is low, so both pair devices are cut off, and gm_ac reads the gain at VSTART in both chopper states at every corner. With VLPF forced at ff_hot, the current that loop_cap pushes into it at 0.8 V fell from 0.49 to 0.12 nA and its slope from 3.8 to 1.0 nS. As TAIL falls to AVSS under the pair's gates when HOLD falls, VLPF now steps about 1 mV down between 27 and 33 us of the loop_cap bench (−1.1 / −0.9 / −1.3 mV at tt / ss_cold / ff_hot, against +0.4 / +0.3 / +0.6 mV before), which leaves it within 1.3 mV of VSTART.
+- **Gain lost at the locked VCTRL.** With HOLD low the follower's tail XMT was off only in that its gate sat at AVDD. At 110 C its subthreshold leakage, a few tenths of a nA, still flowed through the pair, and near VCAP = VSTART, where the pair is balanced and the loop locks, the pair steered it into VCAP with about 4 nS. gm_ac held OUT at 1.1, 0.6 and 1.4 V, where the pair is fully steered, and read 87.1 dB at ff_hot. With OUT at VSTART it read 64.3 dB at ff_hot on the extracted gm_cell, and 69.0 / 64.3 / 62.2 dB at ss_hot / ff_hot_low / ff_res_wcs on the schematic, against 70 dB (`signoff sim` of gm_ac in a copy of d0807d5 with the VSTART level added to the bench). A minimum NMOS, XMTOFF, now holds TAIL at AVSS while HOLD is low, so both pair devices are cut off, and gm_ac reads the gain at VSTART in both chopper states at every corner: 90.9 / 91.6 / 86.6 dB at tt / ss_cold / ff_hot in the CI run of 19b1f55, and 85.4 to 92.8 dB at the crossings (doc/crossings.md). With VLPF swept by a source at ff_hot (a hand deck of loop_cap and the bias block alone, outside the benches), the current that loop_cap pushes into it at 0.8 V fell from 0.49 to 0.12 nA and its slope from 3.8 to 1.0 nS. As TAIL falls to AVSS under the pair's gates when HOLD falls, VLPF now moves about 1 mV down between 27 and 33 us of the loop_cap bench (−1.1 / −0.9 / −1.3 mV at tt / ss_cold / ff_hot in the CI run of 19b1f55, against +0.4 / +0.3 / +0.6 mV on the circuits of d0807d5), which leaves it within 1.3 mV of VSTART.
 
 ## gm_cell
 
