@@ -43,24 +43,22 @@ CVCO load 0 30f
 .control
 * OPERATING POINTS
 * Index k = 2*j + state, with OUT at 1.1, 0.6, 1.4 V and the bias block's VSTART
-* (j) and CK high, then CKB high. VSTART is the locked VCTRL, where the loop
-* runs and where the HOLD follower's pair in loop_cap is balanced.
+* (j) and CK high, then CKB high. VSTART sits near the locked VCTRL, where the
+* loop runs and where the HOLD follower's pair in loop_cap is balanced.
 * The gain is read at 1 uHz, far below the output pole, and gm at 100 Hz from
 * the current into the load, where the loop filter's admittance is far above
 * the cell's own output conductance.
-* VSTART from a first operating point, kept in the constant plot for the loop
-op
-let vs = v(vstart)
-set vstart_level = $&vs
-setplot const
-let vst = $vstart_level
 let gain = vector(8)
 let gm = vector(8)
 let offset = vector(8)
 let supply = vector(8)
 let outv = vector(8)
 let k = 0
-foreach vout 1.1 0.6 1.4 $&vst
+* VSTART from a first operating point, kept as a string for the loop
+op
+let vs = v(vstart)
+set vstart_level = $&vs
+foreach vout 1.1 0.6 1.4 $vstart_level
   alter vref dc = $vout
   foreach state 1 0
     alter vsel dc = $state
@@ -94,7 +92,7 @@ echo "dc_gain_db = $&dcg"
 echo "gain_ck_db = $&gck"
 echo "gain_ckb_db = $&gckb"
 echo "gain_vstart_db = $&gvst"
-echo "vstart_v = $&vst"
+echo "vstart_v = $vstart_level"
 echo "gain_out_0v6_db = $&glow"
 echo "gain_out_1v4_db = $&ghigh"
 echo "gm_us = $&gmv"
